@@ -1,0 +1,180 @@
+=============
+Design review
+=============
+
+The findings below come from two reviews of the fused-booth-slice architecture
+and from drawing the first cells. In the first review three readers worked
+from the requirements, the plan, the tool facts and signoff's help, one looking
+at ordinary operation, one at limits, errors and mode changes, and one at
+budgets. They worked by reading and estimating, and nothing was simulated.
+Their serious faults are DR-1 to DR-10, merged where two readers found the
+same one, and their three minor points follow as M-1 to M-3. A second review
+of the plan, also by reading, raised R2-1 and R2-2. DR-11 was found while
+drawing the first cells. Steps are those of the order of work in the
+fused-booth-slice architecture.
+
+.. list-table:: Findings
+   :header-rows: 1
+   :widths: 7 8 32 28 25
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - test or run that covers it
+   * - DR-1
+     - high
+     - At slow_1p08V_125C the non-full-swing XOR gives a 1 on X of only about
+       0.5 to 0.6 V. Both pass gates of a decoder mux are then partly on and
+       fight when a[j] and a[j-1] differ, and boothenc misses the 10 % of
+       rail that signoff's logic check asks for.
+     - boothenc restores X to full swing with inverters sized for the row.
+       Only xor_nfs states reduced output levels, relative to vdd.
+     - signoff logic on boothenc at both corners, and
+       benches/boothenc_load.sp under signoff sim at slow_1p08V_125C
+   * - DR-2
+     - high
+     - In the change from 001 to 100 with a[j] = 0 and a[j-1] = 1, PP is 0
+       before and after, but NEG arrives an XOR and an inverter ahead of the
+       selected data and PP pulses high for 30 to 80 ps. The changes between
+       000 and 100, 011 to 111, 010 to 101 and 110 to 001 behave the same.
+     - NEG passes through as many stages as X and Z, with the same drive. A
+       stretch row bounds the arrival difference of NEG and the selected data.
+     - the glitches and neg_select_skew rows of signoff spec on the row
+       arrays, whose glitch bench names these cases (step 9, the row arrays)
+   * - DR-3
+     - high
+     - A static flip-flop bit needs 18 to 20 sites rather than the 12 of a
+       decoder pitch. Register rows grow to about 80 um and the macro to
+       about 1800 to 2100 um2, over the 1600 um2 of the first plan.
+     - The register bit has its own width, fixed from a trial bit, and Q
+       outputs jog to their columns on Metal3. The area limit is 2100 um2.
+     - step 5, dff4_sc, for the trial bit, then the area row of signoff spec
+       from step 10
+   * - DR-4
+     - medium
+     - Q[7] drives three lines and 12 decoder inputs against two lines and 8
+       for the other bits. On the A path bits 7 and 8 are then 17 to 32 ps
+       slower at typical, which breaks the bit spread if the A path is the
+       slower one.
+     - Every A register output carries the same load. How this is done is
+       decided before dff4_sc is drawn (R2-2).
+     - the spread bench, which includes transitions of a[7] and prints the
+       A-path delay of each bit (step 11)
+   * - DR-5
+     - medium
+     - dff4_sc is redrawn and re-characterised and its Liberty recommitted,
+       while its Verilog specify block and datasheet keep the old values.
+       rebuilt compared only LEF and Liberty, and liberty only checks that
+       specify values lie within the tables' range, so CI would pass.
+     - One Verilog file per cell, with its specify block generated from the
+       committed Liberty, and [[rebuilt]] entries for the Verilog files and
+       the datasheets.
+     - signoff rebuilt on every CI run
+   * - DR-6
+     - high
+     - signoff's routed check is needed from the first row cell, but the
+       first plan routed libtest late. The ORFS ihp-sg13g2 platform puts
+       Metal2 tracks at x = 0.42n and Metal3 tracks at y = 0.48n, off our
+       pins, and its tap script places no taps, so tapless cells break LU.a
+       and LU.b. Found late, either would change every cell.
+     - libtest is routed right after the first central cells, with
+       MAKE_TRACKS matching the template and a TAPCELL_TCL that places our
+       tap and endcap. Each row cell joins libtest when it lands.
+     - signoff routed from step 4 on
+   * - DR-7
+     - high
+     - CI must end within 60 minutes, possibly on 2 cores. With 30 of 45
+       minutes parallel, 2 cores would take about 135 minutes. A glitch bench
+       on the flat extracted macro (about 1200 transistors) would take one to
+       two hours per corner.
+     - CI is held to 60 minutes with two workers. The characteriser runs all
+       grid points of an arc in one ngspice process with its searches inside
+       the deck. The glitch bench runs on the extracted row array, and the
+       rival decoder variant stays out of CI.
+     - every issue reports the minutes of ``taskset -c 0,1 bash .ci/run``
+       beside the all-core time
+   * - DR-8
+     - medium
+     - An energy limit of 700 fJ was below the estimate of about 1.1 pJ, of
+       which the clocks of 16 flip-flops take about 370 fJ. With no stated
+       activity a constant operand sequence would measure only the clock.
+     - The sequence is 64 operations from a fixed-seed generator with toggle
+       probability one half, committed. The limit is 1200 fJ.
+     - the energy row of signoff spec (step 11, the energy bench), with a
+       hand estimate of the clock share at that step
+   * - DR-9
+     - high
+     - Clock-to-PP limits of 320 ps typical and 560 ps slow were below the
+       sum of the stages (clkspine, CLK-to-Q, encoder and decoder, about 430
+       to 600 ps), and their ratio disagreed with the kit's slow-to-typical
+       ratio of about 1.45.
+     - 520 ps typical and 760 ps slow, with a 400 ps stretch, measured from
+       the macro's CLK pin.
+     - the clk_to_pp rows of signoff spec (step 11) and the decoder study
+       against the stdcell reference (step 12)
+   * - DR-10
+     - medium
+     - Steps of the first plan held two to three issues each, and boothenc's
+       drivers were to be sized before any decoder existed.
+     - Fourteen steps of about three hours. boothenc is sized for a stated
+       design load of nine decoder inputs and 60 um of Metal3 per control.
+     - the order of work, and benches/boothenc_load.sp under signoff sim at
+       slow_1p08V_125C until step 3 measures the decoder's input capacitance
+   * - M-1
+     - minor
+     - If the mux node of ppdec is forced to 0 while the AM path is gated by
+       XB alone, the two fight when a[j-1] = 1 in states 000 and 111.
+     - The AM path is gated by 2X (XB and Z).
+     - signoff logic on ppdec_tg (step 3) and ppdec_split (step 8) at both
+       corners, and the exhaustive function test (step 10)
+   * - M-2
+     - minor
+     - The block with the macro is timed at three corners by default and
+       cannot be timed without the macro's fast-corner Liberty.
+     - The fast corner comes before the block.
+     - step 13, the fast corner, ahead of step 14, blocks/booth_mul8
+   * - M-3
+     - minor
+     - A [[fault]] that patches a Tcl script shows nothing if the GDS is not
+       regenerated from the patched script.
+     - Every [[fault]] has a build that regenerates what its patch touches.
+     - the faults check of signoff
+   * - DR-11
+     - high
+     - The plan's pSD band (y = 1.76 to 3.60 um, 0.07 um past both edges)
+       cannot be drawn. Magic derives pSD from the drawn p-diffusion, and
+       NW.c keeps p-diffusion at y = 2.06 um or above, so a source or drain
+       at a side edge reaches down to y = 1.88 um at best. Any other edge
+       height would leave a notch under 0.31 um (pSD.b) against a kit
+       neighbour.
+     - The pSD rule in the section "Change of the pSD rule" of the
+       fused_booth_slice specification. pSD stays within the band's heights
+       and at least 0.38 um inside the side edges, and the tap's ties are
+       full-width strips under the rails.
+     - signoff drc and abutment on tap and boothenc, where abutment pairs
+       them with each other and with three kit cells in every flip
+   * - R2-1
+     - medium
+     - The characteriser keeps only the slowest side state of an arc, so a
+       hold check on the macro's outputs at the fast corner uses the slow
+       encoder path and is optimistic when only A changes. With a 280 ps
+       encoder path, a 180 ps A path and a capture register clocked 200 ps
+       later that needs 20 ps of hold, it shows +60 ps where the A path gives
+       -40 ps.
+     - The fastest side state of each arc is written as its own timing group
+       with its ``when``, so that OpenSTA takes the earliest for hold.
+     - step 2 (the characteriser) and step 13 (the fast corner). Open until
+       then.
+   * - R2-2
+     - high
+     - Q[7] feeds the A line of column 7 and both inputs of bit 8 (three
+       lines and 12 decoder inputs against two lines and 8), so the plan's
+       ninth register bit is always needed. That makes 17 flip-flops, while
+       four dff4_sc hold 16 and clkspine drives four. A fifth dff4_sc needs a
+       third register row, and with seven rows the 2100 um2 limit allows a
+       width of about 79.4 um.
+     - To be decided before dff4_sc is drawn. Either a fifth dff4_sc with a
+       balanced fifth clkspine output and a register bit narrow enough for
+       the area, or 16 flip-flops and matched buffers on the A lines.
+     - step 5 (dff4_sc) and the area row of signoff spec. Open.

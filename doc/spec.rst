@@ -1,0 +1,691 @@
+================================
+fused_booth_slice specification
+================================
+
+fused_booth_slice is a hard macro for IHP SG13G2 at 1.2 V. It registers two
+8-bit two's complement operands, A and B, on the rising edge of CLK and
+presents the four radix-4 Booth partial-product rows of their product with
+matched bit delays. Each row has nine bits (PP0 to PP3) and a negate bit
+(NEG[3:0]). The macro is assembled by abutment from leaf cells that Tcl
+scripts draw in Magic 8.3 with the kit's tech file, in the manner of a
+datapath slice.
+
+This document fixes the drawing template before any cell is drawn, and the
+cells are drawn to it. Findings of the Design review are cited by their ids
+(DR-1, R2-1).
+
+
+Function
+========
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 12 10 8 50
+
+   * - port
+     - direction
+     - width
+     - description
+   * - CLK
+     - input
+     - 1
+     - A and B are registered on its rising edge.
+   * - A
+     - input
+     - 8
+     - Multiplicand, two's complement (a[7:0]).
+   * - B
+     - input
+     - 8
+     - Multiplier, two's complement (b[7:0]).
+   * - PP0 to PP3
+     - output
+     - 9 each
+     - Partial-product row i (PPi[8:0], also written PP[i][j]).
+   * - NEG
+     - output
+     - 4
+     - Negate bit of each row (NEG[i] belongs to PPi).
+   * - VDD, VSS
+     - supply
+     -
+     - 1.2 V
+
+A, B and CLK enter at the bottom edge of the macro and PP and NEG leave at
+the top edge, all on Metal2. The outputs change only after CLK rises.
+
+Row i is encoded from the bits b(2i+1), b(2i) and b(2i-1) of B, with
+b(-1) = 0. Its value is signed9(PP[i]) + NEG[i], where signed9 reads the nine
+bits as a two's complement number, and the four rows add up to the product:
+
+.. math::
+
+   \sum_{i=0}^{3} \left( \mathrm{signed9}(PP[i]) + NEG[i] \right) 4^{i} = A \cdot B
+
+The identity holds for all 65536 operand pairs. As an example, take A = 5 and
+B = -3 (0xFD):
+
+.. list-table:: Example, A = 5 and B = -3
+   :header-rows: 1
+
+   * - row
+     - b(2i+1) b(2i) b(2i-1)
+     - multiple
+     - PP[i]
+     - NEG[i]
+     - row value
+   * - 0
+     - 0 1 0
+     - +1
+     - 0 0000 0101
+     - 0
+     - 5
+   * - 1
+     - 1 1 0
+     - -1
+     - 1 1111 1010
+     - 1
+     - -5
+   * - 2
+     - 1 1 1
+     - 0
+     - 1 1111 1111
+     - 1
+     - 0
+   * - 3
+     - 1 1 1
+     - 0
+     - 1 1111 1111
+     - 1
+     - 0
+
+The sum is 5 - 5 x 4 = -15. Note that state 111 gives a row of ones with
+NEG = 1, which is the row value 0. Rows 2 and 3 above are of that kind.
+
+
+Encoder and decoder equations
+=============================
+
+We use the modified truth table of "Analysis and Design of a High Performance
+Radix-4 Booth Scheme in CMOS Technology" (Rahnamaei, 2021), section 3,
+equations (5) to (7) and Table 2. It replaces the usual 2X control by Z, which
+is 0 only in the two neutral states, and derives 2X in the decoder.
+
+.. list-table:: Encoder outputs of row i
+   :header-rows: 1
+   :widths: 12 60
+
+   * - signal
+     - definition
+   * - NEG
+     - b(2i+1)
+   * - X
+     - b(2i) XOR b(2i-1)
+   * - ZB
+     - 1 when b(2i+1), b(2i) and b(2i-1) are equal
+   * - Z
+     - NOT ZB, from an inverter
+   * - 2X
+     - (NOT X) AND Z
+
+Bit j (0 to 8) of row i is
+
+.. math::
+
+   PP[i][j] = NEG \oplus \left( X \cdot a[j] + 2X \cdot a[j-1] \right)
+
+with a[-1] = 0 and a[8] = a[7]. The eight encoder states are:
+
+.. list-table:: Encoder states
+   :header-rows: 1
+
+   * - b(2i+1) b(2i) b(2i-1)
+     - multiple
+     - NEG
+     - X
+     - ZB
+     - Z
+     - 2X
+   * - 0 0 0
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
+     - 0
+   * - 0 0 1
+     - +1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+   * - 0 1 0
+     - +1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+   * - 0 1 1
+     - +2
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+   * - 1 0 0
+     - -2
+     - 1
+     - 0
+     - 0
+     - 1
+     - 1
+   * - 1 0 1
+     - -1
+     - 1
+     - 1
+     - 0
+     - 1
+     - 0
+   * - 1 1 0
+     - -1
+     - 1
+     - 1
+     - 0
+     - 1
+     - 0
+   * - 1 1 1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+
+Row 0 only reaches the four states with b(-1) = 0. The constants b(-1) and
+a[-1] come from the tie cell, so that no gate is tied straight to a rail.
+
+
+Template
+========
+
+Coordinates are in the cell's frame, with the origin at the lower left
+corner of the outline and VSS along the bottom edge.
+
+.. list-table:: Cell template
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - item
+     - value
+     - reason
+   * - devices
+     - sg13_lv_nmos and sg13_lv_pmos, L = 0.13 um, 1.2 V
+     - the kit's core devices
+   * - slice height
+     - 3.78 um (9 Metal1 tracks of 0.42 um)
+     - our cells sit in the kit's rows
+   * - site
+     - CoreSite, 0.48 x 3.78 um. Cell widths are whole numbers of sites.
+     - the kit's site
+   * - decoder bit pitch
+     - 12 sites (5.76 um) for ppdec_tg and ppdec_split
+     - the two decoders swap without moving anything else
+   * - register bit width
+     - fixed from a trial bit before dff4_sc is drawn (18 to 20 sites
+       expected)
+     - a static flip-flop bit does not fit 12 sites (DR-3)
+   * - Metal1 rails
+     - VSS at y = 0 and VDD at y = 3.78 um, 0.44 um wide, centred on the cell
+       edge, across the whole cell width
+     - the kit's rails, so rows flip and share them
+   * - data pins
+     - Metal2, vertical, 0.20 um wide, centred on x = 0.24 + 0.48k
+     - data runs up the bit columns
+   * - control pins
+     - Metal3, horizontal, 0.20 um wide, centred on y = 0.42k (k = 1 to 8),
+       one fixed track per control in every cell of a row
+     - controls run along the row and are strapped once at the macro level
+   * - pin ends
+     - at least 0.12 um inside the left and right cell edges
+     - no shorts when cells abut each other or kit cells
+   * - NWell
+     - y from 1.75 to 4.17 um, x from -0.24 um to the width plus 0.24 um
+     - the kit's well edges
+   * - pSD
+     - derived by Magic from the drawn p-diffusion, within the bounds given
+       under `Change of the pSD rule`_
+     - Magic has no drawable pSD layer
+   * - outline
+     - prBoundary (189/4)
+     - the kit's abutment tools and KLayout read the outline from it
+   * - taps
+     - leaf cells are tapless. A tap cell is placed at most every 4 decoder
+       bits, and an endcap with taps at both row ends.
+     - LU.a and LU.b allow 20 um, and this keeps every device within about
+       12 um of a tap
+
+Control tracks
+--------------
+
+Each control has one Metal3 track, the same in all cells of a row.
+
+.. list-table:: Control tracks
+   :header-rows: 1
+
+   * - track
+     - y (um)
+     - control
+   * - 1
+     - 0.42
+     - NEG
+   * - 2
+     - 0.84
+     - NEGB
+   * - 3
+     - 1.26
+     - X
+   * - 4
+     - 1.68
+     - XB
+   * - 5
+     - 2.10
+     - Z
+   * - 6
+     - 2.52
+     - ZB
+   * - 7
+     - 2.94
+     - free
+   * - 8
+     - 3.36
+     - free
+
+Tracks 7 and 8 are kept free in all cells for the radix-8 option and for
+the macro's straps.
+
+Data tracks
+-----------
+
+Column j of a PP row carries six Metal2 lines through the decoder bit. A
+carries a[j] and AM carries a[j-1] up the column through all four rows, and
+four more lines carry the PP outputs of the column's four rows up to the top
+edge. A decoder keeps these tracks free of its wiring apart from its A and AM
+pins.
+
+The encoder column carries the B bits of the rows above and the NEG outputs of
+the rows below on Metal2, so boothenc keeps tracks free for them in the same
+way.
+
+
+Change of the pSD rule
+======================
+
+The template section of the fused-booth-slice architecture asked for one pSD
+band from y = 1.76 to 3.60 um, reaching 0.07 um past both cell edges, exactly
+as the kit's cells draw it. It was found while drawing the first cells that
+this band cannot be made, so this section changes that line of the plan.
+
+Magic has no drawable pSD layer in the kit's tech file. It derives pSD when it
+writes GDS, as 0.18 um around p-diffusion and 0.30 um around PMOS gates, and
+then merges gaps under 0.37 um. Rule NW.c keeps p-diffusion at least 0.31 um
+inside NWell, so p-diffusion starts at y = 2.06 um or above. Only a PMOS
+gate's 0.30 um reaches down to y = 1.76 um. A source or drain region at the
+side edge of a cell reaches y = 1.88 um at best, so the band cannot be
+reproduced at the edges. A pSD that reached the edge at another height would
+leave a notch narrower than 0.31 um (pSD.b) against the band of a kit
+neighbour.
+
+The template therefore becomes:
+
+.. list-table:: pSD and NMOS placement
+   :header-rows: 1
+   :widths: 30 70
+
+   * - item
+     - rule
+   * - pSD
+     - what Magic derives from the drawn p-diffusion, lying within y = 1.76 to
+       3.60 um
+   * - PMOS gates
+     - within y = 2.06 to 3.30 um
+   * - p-diffusion
+     - within y = 2.06 to 3.42 um
+   * - side edges
+     - pSD at least 0.38 um inside the left and right cell edges, so
+       p-diffusion at least 0.56 um inside
+   * - NMOS gates
+     - at or below y = 1.46 um (0.30 um from pSD, pSD.j)
+
+The band of a kit cell reaches 0.07 um into its neighbour, so our pSD stays at
+least 0.31 um from it (pSD.b). Two of our cells side by side are at least
+0.76 um apart in pSD. The cost is about 0.45 um of PMOS row at each side of a
+cell.
+
+Taps are the one place where pSD reaches a side edge, and they do so at the
+rails, away from the band. The tap cell is 2 sites (0.96 um) wide and
+has a p-substrate tie under VSS and an NWell tie under VDD. Each tie is an
+Activ strip across the whole cell width, 0.30 um high and centred on the rail,
+as the kit's cells have under their rails. The pSD that Magic derives around
+the substrate tie (0.03 um) then meets the strip of a kit neighbour without a
+gap.
+
+
+Cells
+=====
+
+.. list-table:: Cells of the first release
+   :header-rows: 1
+   :widths: 20 80
+
+   * - cell
+     - function
+   * - boothenc
+     - NEG, NEGB, X, XB, Z and ZB of one row from B2I1, B2I and B2IM1
+   * - ppdec_tg
+     - one decoder bit with transmission gates
+   * - ppdec_split
+     - the same bit with the NMOS and PMOS pass devices of each gate
+       separated, with a single contact on its output node
+   * - xor_fs, xor_nfs
+     - full-swing and non-full-swing XOR/XNOR (the gates of figure 6 in
+       Rahnamaei, 2021)
+   * - dff4_sc
+     - four rising-edge flip-flops with one shared local clock inverter pair
+   * - clkspine
+     - the macro's clock entry, buffering CLK to the dff4_sc clock pins over
+       equal wire lengths
+   * - tap
+     - NWell and substrate ties under the rails
+   * - endcap
+     - the row end, containing taps and terminating NWell and pSD
+   * - tie
+     - constant high and low outputs
+   * - pprow_tg, pprow_split
+     - one PP row as an array: endcap, boothenc, tap, bits 0 to 3, tap, bits
+       4 to 7, tap, bit 8 and endcap, with ppdec_tg or ppdec_split
+
+xor_nfs is the only cell whose output levels are stated to signoff relative to
+vdd. The row arrays are listed as cells because signoff judges abutted slices
+as an array, and the glitch bench runs on them (DR-7).
+
+ppdec_tg passes a[j] under X and a[j-1] under 2X, and pulls its mux node to 0
+in the two neutral states. The AM path is gated by XB and Z in series (2X)
+because a path gated by XB alone would pass a[j-1] = 1 against the pull-down
+in states 000 and 111. A full-swing XOR with NEG follows. ppdec_split has the
+function, pitch and pins of ppdec_tg, with the pass devices split as in
+section 3 of Rahnamaei (2021).
+
+boothenc
+--------
+
+.. list-table:: boothenc ports
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - pin
+     - direction
+     - layer
+   * - B2I1, B2I, B2IM1
+     - input
+     - Metal2 (b(2i+1), b(2i), b(2i-1))
+   * - NEG, NEGB, X, XB, Z, ZB
+     - output
+     - Metal3, each on its control track
+   * - VDD, VSS
+     - supply
+     - Metal1 rails
+
+NEGB is provided because the decoder's full-swing XOR takes both polarities of
+NEG. X comes from a non-full-swing XOR and is restored to full swing by
+inverters sized for the row (DR-1). Z comes from an inverter after ZB. NEG
+passes through as many stages as X and Z, with the same drive, so that NEG and
+the selected data reach the decoder's XOR together (DR-2).
+
+Until the input capacitance of ppdec_tg is measured, boothenc is sized for a
+design load on each control of nine decoder inputs plus 60 um of Metal3. Each
+decoder input is taken as the gates of one sg13_lv_nmos with W = 0.74 um and
+one sg13_lv_pmos with W = 1.12 um, both at L = 0.13 um. The Metal3 figures of
+the ORFS ihp-sg13g2 platform (0.183 fF/um and 1.54 ohm/um) give about 11 fF
+and 92 ohm for the wire.
+
+A register
+----------
+
+Q[7] of the A register feeds the A line of column 7 and both inputs of bit 8,
+so it carries 12 decoder inputs against 8 for the other bits (DR-4, R2-2). The
+A loads must be equalised, either by a 17th flip-flop (a fifth dff4_sc with a
+fifth balanced clkspine output) or by matched buffers on the A lines, and the
+floorplan must then still meet the area limit. This is an open decision, and
+it is made before dff4_sc is drawn.
+
+
+Corners
+=======
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - name
+     - process
+     - VDD
+     - temperature
+     - use
+   * - typ_1p20V_25C
+     - tt
+     - 1.20 V
+     - 25 C
+     - typical
+   * - slow_1p08V_125C
+     - ss
+     - 1.08 V
+     - 125 C
+     - slow
+   * - fast_1p32V_m40C
+     - ff
+     - 1.32 V
+     - -40 C
+     - hold, added before the block with the macro is built
+
+The corner names follow the kit's Liberty files. Our Liberty uses the kit's
+units (ns, pF, uA, pW) and thresholds (delay at 50 %, slew from 20 % to
+80 %), so that OpenSTA can mix our cells with the kit's.
+
+
+Specification limits
+====================
+
+The locked limits file is the authority for every limit, and it can only be
+tightened. The table gives it as it stands. A row holds on the
+Magic-extracted netlists, at both corners of the locked file unless corners
+are named. Stretch rows are printed by signoff and gate nothing. The variable
+``$top`` names the shipped macro (fused_booth_slice_tg until the decoder study
+decides) and ``$row`` its row array.
+
+.. list-table:: Specification limits
+   :header-rows: 1
+   :widths: 22 24 16 8 12 18
+
+   * - name
+     - figure
+     - limit
+     - stretch
+     - cell
+     - corners
+   * - function
+     - function.mismatches
+     - at most 0
+     -
+     - $top
+     - both
+   * - encoder_states
+     - function.encoder_states
+     - at least 28
+     -
+     - $top
+     - both
+   * - bit_spread
+     - timing.bit_spread_ps
+     - at most 8 ps
+     -
+     - $top
+     - both
+   * - bit_spread_stretch
+     - timing.bit_spread_ps
+     - at most 4 ps
+     - yes
+     - $top
+     - both
+   * - clk_to_pp_typ
+     - timing.clk_to_pp_ps
+     - at most 520 ps
+     -
+     - $top
+     - typ_1p20V_25C
+   * - clk_to_pp_slow
+     - timing.clk_to_pp_ps
+     - at most 760 ps
+     -
+     - $top
+     - slow_1p08V_125C
+   * - clk_to_pp_typ_stretch
+     - timing.clk_to_pp_ps
+     - at most 400 ps
+     - yes
+     - $top
+     - typ_1p20V_25C
+   * - dff4_skew
+     - skew.dff4_skew_ps
+     - at most 3 ps
+     -
+     - dff4_sc
+     - both
+   * - glitches
+     - glitch.extra_crossings
+     - at most 0
+     -
+     - $row
+     - both
+   * - glitch_cases
+     - glitch.cases
+     - at least 224
+     -
+     - $row
+     - both
+   * - neg_select_skew
+     - glitch.neg_select_skew_ps
+     - at most 10 ps
+     - yes
+     - $row
+     - both
+   * - energy
+     - energy.fj_per_op
+     - at most 1200 fJ
+     -
+     - $top
+     - both
+   * - energy_stretch
+     - energy.fj_per_op
+     - at most 800 fJ
+     - yes
+     - $top
+     - both
+   * - area
+     - $top.area_um2
+     - at most 2100 um2
+     -
+     - in the figure
+     - both
+   * - area_stretch
+     - $top.area_um2
+     - at most 1700 um2
+     - yes
+     - in the figure
+     - both
+   * - pitch_tg
+     - ppdec_tg.width_um
+     - exactly 5.76 um
+     -
+     - in the figure
+     - both
+   * - pitch_split
+     - ppdec_split.width_um
+     - exactly 5.76 um
+     -
+     - in the figure
+     - both
+
+.. list-table:: Figures
+   :header-rows: 1
+   :widths: 30 70
+
+   * - figure
+     - what it measures
+   * - function.mismatches
+     - PP and NEG bits of the extracted macro that are not within 10 % of the
+       reference's rail at the sampling edge
+   * - function.encoder_states
+     - distinct (row, encoder state) pairs in the function sample, of which
+       row 0 has 4 and each other row 8
+   * - timing.bit_spread_ps
+     - in each PP row, the slowest bit's clock-to-PP delay minus the fastest
+       bit's
+   * - timing.clk_to_pp_ps
+     - the slowest bit, from the macro's CLK pin
+   * - skew.dff4_skew_ps
+     - slowest minus fastest CLK-to-Q of the four bits of the extracted
+       dff4_sc with equal loads, for each edge
+   * - glitch.extra_crossings
+     - mid-rail crossings of PP outputs beyond those the reference expects,
+       over every encoder input transition
+   * - glitch.cases
+     - (from-state, to-state, A pattern) cases run on the row array
+   * - glitch.neg_select_skew_ps
+     - arrival difference of NEG and the selected data at the decoder's XOR
+   * - energy.fj_per_op
+     - energy drawn from VDD per operation over the fixed operand sequence
+   * - CELL.area_um2, CELL.width_um
+     - the cell's area and width as drawn
+
+Bench conditions
+----------------
+
+The benches use these conditions.
+
+* Each PP and NEG output is loaded with 5 fF.
+* Inputs are straight ramps of 40 ps (20 % to 80 %) at the typical corner and
+  60 ps at the slow corner.
+* The clock period is 2 ns.
+
+The delay of a bit is the slowest CLK (50 %) to PP (50 %) delay over a fixed
+list of operand transitions in which that bit switches. The list covers rising
+and falling edges through the A path and through the B path, and includes
+transitions of a[7]. A bit that misses the spread is printed by row, bit, edge
+and the picoseconds over.
+
+The glitch bench runs all 56 transitions of the three encoder inputs with A
+held at each of 0x55, 0xAA, 0x00 and 0xFF, so that a[j] and a[j-1] differ in
+both senses and are equal. It names the cases where NEG and the selected data
+both change (001 to 100, 000 to 100, 011 to 111 and 010 to 101, for
+example), because those glitch when the two arrive apart.
+
+The energy bench runs 64 operations whose operands come from a generator with
+a fixed seed, with each input bit toggling with probability one half. The
+sequence is committed under tests/cases/.
+
+
+Verification and sign-off
+=========================
+
+The project's sign-off is the verdict of the ``signoff`` command run on the
+project's configuration (``signoff run signoff/fused_booth_slice.toml``). It
+judges the drawn cells (drc, abutment, lvs, pex, lef, original and routed),
+the models (logic, liberty and arcs), the specification rows above (spec), the
+committed views against rebuilt ones (rebuilt) and the planted faults
+(faults). Icarus Verilog runs the macro's structural Verilog over all 65536
+operand pairs and checks each row and the product identity against a Tcl
+reference of the equations above. Only a last line of SIGNOFF PASS is signed
+off. What is not met yet
+is listed with its reason in the pending list, which CI prints with the
+verdict.
