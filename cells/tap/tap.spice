@@ -1,0 +1,4 @@
+* tap: substrate and NWell ties, no devices
+
+.subckt tap VDD VSS
+.ends tap

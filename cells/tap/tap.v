@@ -1,0 +1,4 @@
+// tap: well and substrate ties, no logic
+`timescale 1ns/1ps
+module tap;
+endmodule

@@ -1,0 +1,190 @@
+# Drawing template of fused_booth_slice cells, for Magic with the kit's tech file
+
+namespace eval fbs {
+    variable site 0.48
+    variable height 3.78
+    variable rail_half 0.22
+    variable nwell_bottom 1.75
+    variable nwell_top 4.17
+    variable nwell_overhang 0.24
+    variable m1_track 0.42
+
+    # device rows
+    variable ndiff_bottom 0.38
+    variable ndiff_top_max 1.38
+    variable pdiff_bottom 2.06
+    variable pgate_top_max 3.30
+    variable pdiff_top_max 3.40
+    variable side_clear_p 0.56
+
+    # rules used while drawing
+    variable gate_length 0.13
+    variable poly_endcap 0.18
+    variable cont 0.16
+    variable cont_to_gate 0.11
+    variable cont_in_diff 0.07
+    variable cont_space 0.18
+    variable m1_width 0.16
+    variable m1_space 0.18
+    variable m1_endcap 0.05
+    variable via 0.20
+    variable m2_width 0.20
+    variable m3_width 0.20
+
+    variable controls {NEG 1 NEGB 2 X 3 XB 4 Z 5 ZB 6}
+}
+
+proc fbs::um {value} {
+    return [format %.3fum $value]
+}
+
+proc fbs::rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc fbs::erase_rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    erase $layer
+}
+
+proc fbs::data_x {track} {
+    variable site
+    return [expr {$site / 2.0 + $site * $track}]
+}
+
+proc fbs::control_y {name} {
+    variable controls
+    variable m1_track
+    if {![dict exists $controls $name]} {
+        error "no control track for $name"
+    }
+    return [expr {$m1_track * [dict get $controls $name]}]
+}
+
+# New cell of $sites sites: outline, NWell and both rails with their ports.
+proc fbs::begin {name sites} {
+    variable site
+    variable height
+    variable rail_half
+    variable nwell_bottom
+    variable nwell_top
+    variable nwell_overhang
+    variable width [expr {$sites * $site}]
+    variable cell $name
+    variable port_index 0
+
+    drc off
+    snap internal
+    cellname rename (UNNAMED) $name
+    box 0um 0um [um $width] [um $height]
+    property FIXED_BBOX [box values]
+    property LEFclass CORE
+    property LEFsite CoreSite
+    property LEFsymmetry "X Y"
+
+    rect nwell [expr {-$nwell_overhang}] $nwell_bottom \
+        [expr {$width + $nwell_overhang}] $nwell_top
+    rect metal1 0 [expr {-$rail_half}] $width $rail_half
+    rect metal1 0 [expr {$height - $rail_half}] $width [expr {$height + $rail_half}]
+    return $width
+}
+
+proc fbs::port {name layer x1 y1 x2 y2 class use} {
+    variable port_index
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    magic::port make
+    magic::port index [incr port_index]
+    magic::port class $class
+    magic::port use $use
+}
+
+# Ports in the order of the schematic's subcircuit line.
+proc fbs::rail_ports {} {
+    variable width
+    variable height
+    variable rail_half
+    port VDD metal1 0 [expr {$height - $rail_half}] $width [expr {$height + $rail_half}] \
+        bidirectional power
+    port VSS metal1 0 [expr {-$rail_half}] $width $rail_half bidirectional ground
+}
+
+# Data pin: vertical Metal2 on data track $track.
+proc fbs::data_pin {name track y1 y2 class} {
+    variable m2_width
+    set x [data_x $track]
+    set half [expr {$m2_width / 2.0}]
+    rect metal2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+    port $name metal2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2 $class signal
+}
+
+# Control pin: horizontal Metal3 on the control's own track.
+proc fbs::control_pin {name x1 x2 class} {
+    variable m3_width
+    variable width
+    if {$x1 < 0.12 || $x2 > $width - 0.12} {
+        error "$name pin ends within 0.12 um of the cell edge"
+    }
+    set y [control_y $name]
+    set half [expr {$m3_width / 2.0}]
+    rect metal3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    port $name metal3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}] $class signal
+}
+
+# Wires: centre line and width
+proc fbs::wire {layer x1 y1 x2 y2 {width 0}} {
+    if {$width == 0} {
+        set width [dict get {metal1 0.16 metal2 0.20 metal3 0.20 poly 0.13} $layer]
+    }
+    set half [expr {$width / 2.0}]
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    rect $layer [expr {$x1 - $half}] [expr {$y1 - $half}] \
+        [expr {$x2 + $half}] [expr {$y2 + $half}]
+}
+
+# Via1 or Via2 centred at (x, y), with 0.05 um end caps along $along (x or y)
+# on both metals.
+proc fbs::via {layer x y {along y}} {
+    set h 0.10
+    set cap 0.145
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    set metals [dict get {via1 {metal1 metal2} via2 {metal2 metal3}} $layer]
+    foreach metal $metals {
+        if {$along eq "y"} {
+            rect $metal [expr {$x - $h}] [expr {$y - $cap}] [expr {$x + $h}] [expr {$y + $cap}]
+        } else {
+            rect $metal [expr {$x - $cap}] [expr {$y - $h}] [expr {$x + $cap}] [expr {$y + $h}]
+        }
+    }
+}
+
+# Poly contact centred at (x, y) with its poly pad and a Metal1 pad whose end
+# caps run along $along.
+proc fbs::poly_contact {x y {along x}} {
+    set c 0.08
+    set pad 0.15
+    rect poly [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    rect polycont [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
+    if {$along eq "x"} {
+        rect metal1 [expr {$x - 0.13}] [expr {$y - $c}] [expr {$x + 0.13}] [expr {$y + $c}]
+    } else {
+        rect metal1 [expr {$x - $c}] [expr {$y - 0.13}] [expr {$x + $c}] [expr {$y + 0.13}]
+    }
+}
+
+# Column of diffusion contacts at x from y1 to y2 (contact edges), with its
+# Metal1 strap capped at both ends. $kind is ndc or pdc.
+proc fbs::diff_contacts {kind x y1 y2} {
+    set c 0.08
+    rect $kind [expr {$x - $c}] $y1 [expr {$x + $c}] $y2
+    rect metal1 [expr {$x - $c}] [expr {$y1 - 0.05}] [expr {$x + $c}] [expr {$y2 + 0.05}]
+}
+
+proc fbs::finish {path} {
+    variable cell
+    select top cell
+    gds write [file join $path $cell.gds]
+    lef write [file join $path $cell.lef]
+}
