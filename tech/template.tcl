@@ -10,7 +10,7 @@ namespace eval fbs {
     variable m1_track 0.42
 
     # device rows
-    variable ndiff_bottom 0.38
+    variable ndiff_bottom 0.48
     variable ndiff_top_max 1.38
     variable pdiff_bottom 2.06
     variable pgate_top_max 3.30
@@ -32,6 +32,9 @@ namespace eval fbs {
     variable m3_width 0.20
 
     variable controls {NEG 1 NEGB 2 X 3 XB 4 Z 5 ZB 6}
+
+    # set while a layout is only being measured
+    variable dry 0
 }
 
 proc fbs::um {value} {
@@ -39,6 +42,8 @@ proc fbs::um {value} {
 }
 
 proc fbs::rect {layer x1 y1 x2 y2} {
+    variable dry
+    if {$dry} return
     box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
@@ -144,18 +149,20 @@ proc fbs::wire {layer x1 y1 x2 y2 {width 0}} {
         [expr {$x2 + $half}] [expr {$y2 + $half}]
 }
 
-# Via1 or Via2 centred at (x, y), with 0.05 um end caps along $along (x or y)
-# on both metals.
-proc fbs::via {layer x y {along y}} {
+# Via1 or Via2 centred at (x, y). Each metal gets its 0.05 um end caps along
+# its own direction: $lower for the metal below, $upper for the one above.
+proc fbs::via {layer x y {lower y} {upper y}} {
     set h 0.10
     set cap 0.145
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    set metals [dict get {via1 {metal1 metal2} via2 {metal2 metal3}} $layer]
-    foreach metal $metals {
+    lassign [dict get {via1 {metal1 metal2} via2 {metal2 metal3}} $layer] below above
+    foreach metal [list $below $above] along [list $lower $upper] {
+        # Metal1 needs 0.01 um beside a Via1 (V1.c), so its pad is wider
+        set side [expr {$metal eq "metal1" ? 0.11 : $h}]
         if {$along eq "y"} {
-            rect $metal [expr {$x - $h}] [expr {$y - $cap}] [expr {$x + $h}] [expr {$y + $cap}]
+            rect $metal [expr {$x - $side}] [expr {$y - $cap}] [expr {$x + $side}] [expr {$y + $cap}]
         } else {
-            rect $metal [expr {$x - $cap}] [expr {$y - $h}] [expr {$x + $cap}] [expr {$y + $h}]
+            rect $metal [expr {$x - $cap}] [expr {$y - $side}] [expr {$x + $cap}] [expr {$y + $side}]
         }
     }
 }
@@ -167,19 +174,23 @@ proc fbs::poly_contact {x y {along x}} {
     set pad 0.15
     rect poly [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
     rect polycont [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
-    if {$along eq "x"} {
-        rect metal1 [expr {$x - 0.13}] [expr {$y - $c}] [expr {$x + 0.13}] [expr {$y + $c}]
-    } else {
-        rect metal1 [expr {$x - $c}] [expr {$y - 0.13}] [expr {$x + $c}] [expr {$y + 0.13}]
-    }
+
+    # 0.32 by 0.29 um keeps the pad over M1.d's 0.09 um2
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.145}] [expr {$x + 0.16}] [expr {$y + 0.145}]
 }
 
 # Column of diffusion contacts at x from y1 to y2 (contact edges), with its
-# Metal1 strap capped at both ends. $kind is ndc or pdc.
+# Metal1 strap capped at both ends and grown to M1.d's 0.09 um2 away from
+# the channel. $kind is ndc or pdc.
 proc fbs::diff_contacts {kind x y1 y2} {
     set c 0.08
     rect $kind [expr {$x - $c}] $y1 [expr {$x + $c}] $y2
-    rect metal1 [expr {$x - $c}] [expr {$y1 - 0.05}] [expr {$x + $c}] [expr {$y2 + 0.05}]
+    set bottom [expr {$y1 - 0.05}]
+    set top [expr {$y2 + 0.05}]
+    if {$top - $bottom < 0.58} {
+        set top [expr {$bottom + 0.58}]
+    }
+    rect metal1 [expr {$x - $c}] $bottom [expr {$x + $c}] $top
 }
 
 proc fbs::finish {path} {
