@@ -54,7 +54,6 @@ lappend lines "set wr_vecnames"
 lappend lines "run"
 lappend lines "linearize v(B2I1) v(B2I) v(B2IM1) v(NEG) v(NEGB) v(X) v(XB) v(Z) v(ZB)"
 lappend lines "wrdata boothenc_load.txt v(B2I1) v(B2I) v(B2IM1) v(NEG) v(NEGB) v(X) v(XB) v(Z) v(ZB)"
-lappend lines "print vdd"
 lappend lines ".endc"
 lappend lines ".end"
 

@@ -140,6 +140,7 @@ proc fbs::encbench::analyse {rows vdd period start} {
     set worst_skew 0.0
     set skew_misses {}
     set glitches 0
+    set unswitched {}
     for {set k 1} {$k < [llength $walk]} {incr k} {
         set from [lindex $walk [expr {$k - 1}]]
         set to [lindex $walk $k]
@@ -164,7 +165,8 @@ proc fbs::encbench::analyse {rows vdd period start} {
             if {$switches} {
                 set t_out [crossing $rows $out $half $edge $window_end]
                 if {$t_out eq ""} {
-                    error "transition [state_name $from] to [state_name $to]: $out never switches"
+                    lappend unswitched [format "%s>%s %s" [state_name $from] [state_name $to] $out]
+                    continue
                 }
                 dict set arrivals $out [expr {($t_out - $t_in) * 1e12}]
                 incr glitches [expr {$crossings - 1}]
@@ -200,7 +202,8 @@ proc fbs::encbench::analyse {rows vdd period start} {
         lappend report $text
     }
     return [dict create worst_pct $worst_pct misses $misses report $report \
-        worst_skew $worst_skew skew_misses $skew_misses glitches $glitches]
+        worst_skew $worst_skew skew_misses $skew_misses glitches $glitches \
+        unswitched $unswitched]
 }
 
 proc fbs::encbench::main {argv} {
@@ -218,12 +221,16 @@ proc fbs::encbench::main {argv} {
     foreach line [dict get $result misses] {
         puts "level miss: $line"
     }
+    foreach item [dict get $result unswitched] {
+        puts "no switching within the state: $item"
+    }
     puts "skew over 10 ps: [join [dict get $result skew_misses] { }]"
     puts [format "level_worst_pct = %.2f" [dict get $result worst_pct]]
     puts "level_misses = [llength [dict get $result misses]]"
     puts [format "neg_select_skew_ps = %.1f" [dict get $result worst_skew]]
     puts "skew_misses = [llength [dict get $result skew_misses]]"
     puts "glitches = [dict get $result glitches]"
+    puts "unswitched = [llength [dict get $result unswitched]]"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -1,0 +1,49 @@
+# fused_booth_slice
+
+A hard macro for IHP SG13G2 (1.2 V, sg13_lv devices) that registers two 8-bit
+signed operands and presents the four radix-4 Booth partial-product rows of
+their product, with every bit of a row arriving at the same time. It is built
+from leaf cells that Tcl scripts draw in Magic 8.3 with the PDK's tech file,
+and the cells are abutted in rows like a datapath slice. The specification is
+doc/spec.rst and the design review is doc/design_review.rst.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | draws every cell into build/gds (GDS and LEF from Magic) and refreshes the committed LEF views in lef/ |
+| `make test` | draws the cells, runs the Tcl unit tests and the Icarus testbenches, then runs `signoff run signoff/fused_booth_slice.toml`, prints signoff/pending and fails on SIGNOFF FAIL or SIGNOFF ERROR |
+
+`make test` passes on SIGNOFF PASS or SIGNOFF OPEN. Only a last line of
+SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that every
+check which failed is listed, with its reason, in signoff/pending, and that
+list is printed at the end of every run. No release is cut while it holds a
+row.
+
+## Tools
+
+The project needs the machine's `signoff` command, which is the project's
+sign-off: it runs the PDK's KLayout DRC deck, Magic extraction with Netgen
+LVS, the abutment and LEF checks, the specification benches in ngspice and the
+planted faults. It is a required tool and is not part of this repository.
+
+Besides it the flow uses Magic 8.3, ngspice 45, KLayout, Icarus Verilog 13,
+tclsh 8.6 with tcltest and tcllib, GNU make and the IHP SG13G2 PDK under
+`$PDK_ROOT`. `.ci/run` installs what Debian's packages provide (make, tcl,
+tcllib, rsync) and checks that the EDA tools and the PDK are present, failing
+when one is missing. The EDA tools themselves are expected on the machine, as
+the chip image provides them.
+
+## Layout
+
+| path | contents |
+|---|---|
+| tech/ | the drawing template (template.tcl), the device-row generator and router (rows.tcl), draw.sh |
+| cells/CELL/ | the layout script, the schematic, the Verilog model |
+| lef/ | LEF views written by Magic, refreshed by `make` |
+| benches/ | ngspice decks behind the specification rows, their generators and post-processing |
+| verify/ | the Tcl reference of the Booth equations and the Icarus testbenches |
+| signoff/ | the signoff configuration, the locked limits copy and the pending list |
+| tests/ | tcltest cases (tests/tcl), test inputs (tests/cases) and fault patches (tests/faults) |
+
+Built files go to build/, which is not committed.
