@@ -9,8 +9,8 @@ at ordinary operation, one at limits, errors and mode changes, and one at
 budgets. They worked by reading and estimating, and nothing was simulated.
 Their serious faults are DR-1 to DR-10, merged where two readers found the
 same one, and their three minor points follow as M-1 to M-3. A second review
-of the plan, also by reading, raised R2-1 and R2-2. DR-11 was found while
-drawing the first cells. Steps are those of the order of work in the
+of the plan, also by reading, raised R2-1 and R2-2. DR-11 to DR-14 were found
+while drawing the first cells, from signoff's drc and abutment reports. Steps are those of the order of work in the
 fused-booth-slice architecture.
 
 .. list-table:: Findings
@@ -178,3 +178,36 @@ fused-booth-slice architecture.
        balanced fifth clkspine output and a register bit narrow enough for
        the area, or 16 flip-flops and matched buffers on the A lines.
      - step 5 (dff4_sc) and the area row of signoff spec. Open.
+   * - DR-12
+     - high
+     - With n-diffusion from y = 0.38 um, signoff's abutment check put kit
+       cells in the mirrored row below. The pSD of their rail tie reaches
+       y = 0.18 um, 0.20 um from our NMOS gates (pSD.j asks 0.30 um), and our
+       poly ends came 0.05 um from the tie's Activ (Gat.d asks 0.07 um).
+     - n-diffusion starts at y = 0.48 um (template, n-diffusion row of the
+       pSD and NMOS placement table), leaving 0.90 um for an NMOS finger.
+     - signoff abutment on boothenc and tap
+   * - DR-13
+     - medium
+     - boothenc's first B pin sat on data track 0, and its via to Metal3
+       came 0.095 um from the left edge. Abutted to the output pin of
+       another boothenc (0.12 um inside its right edge) it broke M3.b.
+     - No metal but the rails within 0.12 um of a side edge (template, data
+       tracks). boothenc's pins use data tracks 1 to 3.
+     - signoff abutment on boothenc
+   * - DR-14
+     - medium
+     - boothenc's own routing (a Metal2 riser from each contact or gate to
+       its net's Metal3 track) needs 0.41 um between risers, so the router
+       widens every source/drain slot whose risers would crowd a gate's.
+       The cell comes out at 79 sites (37.92 um), which keeps LU.a (20 um)
+       only because taps stand at both sides, and misses the plan's aim of
+       every device within about 12 um of a tap. It also leaves no Metal2
+       track free over the encoder column.
+     - Not fixed yet: a denser router (two tracks for a net that has both
+       gate and contact pins, or Metal1 links inside a gate) is planned
+       with the next encoder revision. Meanwhile the through-lines over the
+       encoder column run on Metal4 (specification, data tracks), and the PP
+       row's tap after boothenc and its endcap keep LU.a.
+     - signoff drc, which places boothenc between taps; the width is in the
+       pending list as project:boothenc:width

@@ -314,9 +314,15 @@ four more lines carry the PP outputs of the column's four rows up to the top
 edge. A decoder keeps these tracks free of its wiring apart from its A and AM
 pins.
 
-The encoder column carries the B bits of the rows above and the NEG outputs of
-the rows below on Metal2, so boothenc keeps tracks free for them in the same
-way.
+boothenc wires its own stages on Metal2 risers and Metal3 tracks across its
+whole width (see `boothenc`_), so it keeps no Metal2 track free. The B bits of
+the rows above and the NEG outputs of the rows below therefore pass over the
+encoder column on Metal4, and the control straps of a row start at
+boothenc's output pins rather than at the row's left end.
+
+No metal of a cell other than the rails comes within 0.12 um of its left or
+right edge, so two cells abut with at least 0.24 um between their wires
+(Metal2 and Metal3 need 0.21 um).
 
 
 Change of the pSD rule
@@ -357,6 +363,10 @@ The template therefore becomes:
        p-diffusion at least 0.56 um inside
    * - NMOS gates
      - at or below y = 1.46 um (0.30 um from pSD, pSD.j)
+   * - n-diffusion
+     - from y = 0.48 um up, because the pSD around a kit neighbour's rail tie
+       reaches y = 0.18 um and an NMOS gate must stay 0.30 um from it (pSD.j);
+       this leaves 0.90 um for an NMOS finger
 
 The band of a kit cell reaches 0.07 um into its neighbour, so our pSD stays at
 least 0.31 um from it (pSD.b). Two of our cells side by side are at least
@@ -491,6 +501,15 @@ Corners
 The corner names follow the kit's Liberty files. Our Liberty uses the kit's
 units (ns, pF, uA, pW) and thresholds (delay at 50 %, slew from 20 % to
 80 %), so that OpenSTA can mix our cells with the kit's.
+
+An arc whose delay depends on the side inputs (a PP output reached through the
+A path or through the encoder path, for example) is written twice: once for
+the slowest side state, which setup analysis uses, and once for the fastest,
+as a timing group of its own with the `when` that selects it. OpenSTA then
+takes the earliest arrival for hold. With only the slowest state, a user's
+register clocked 200 ps after the macro and needing 20 ps of hold would show
++60 ps of slack (encoder path 280 ps at the fast corner) while the A path
+(180 ps) gives -40 ps.
 
 
 Specification limits
