@@ -4,7 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here encoder_walk.tcl]
 
-set period_ps 600
+set period_ps 1000
 set start_ps 500
 set walk [fbs::walk::states]
 set outputs {NEG NEGB X XB Z ZB}

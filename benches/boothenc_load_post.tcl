@@ -214,7 +214,7 @@ proc fbs::encbench::main {argv} {
     }
     set vdd $env(SIGNOFF_VDD)
     set rows [read_data [file join $dir boothenc_load.txt]]
-    set result [analyse $rows $vdd 600e-12 500e-12]
+    set result [analyse $rows $vdd 1000e-12 500e-12]
     foreach line [dict get $result report] {
         puts "transition $line"
     }

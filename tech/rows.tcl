@@ -212,11 +212,11 @@ proc fbs::rows::contact_column {side contact net cx bottom w slot} {
     set y2 [expr {$bottom + $w - $fbs::cont_in_diff}]
     fbs::diff_contacts $contact $cx $y1 $y2
     if {$net eq "VSS"} {
-        fbs::wire metal1 $cx 0 $cx $y2
+        fbs::rect metal1 [expr {$cx - 0.08}] 0 [expr {$cx + 0.08}] [expr {$y2 + 0.05}]
         return {}
     }
     if {$net eq "VDD"} {
-        fbs::wire metal1 $cx $y1 $cx $fbs::height
+        fbs::rect metal1 [expr {$cx - 0.08}] [expr {$y1 - 0.05}] [expr {$cx + 0.08}] $fbs::height
         return {}
     }
     return [list [list $net strap $cx $y1 $y2 $slot]]

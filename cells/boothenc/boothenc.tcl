@@ -4,16 +4,18 @@ set here [file dirname [info script]]
 source [file join $here .. .. tech template.tcl]
 source [file join $here .. .. tech rows.tcl]
 
-# device widths in um, NMOS and PMOS; drivers are two fingers
+# device widths in um, NMOS and PMOS; drivers are two fingers of half each
 array set w {
     tie_n 0.30 tie_p 0.30
-    tg_n 0.60 tg_p 1.00 inv1_n 0.40 inv1_p 0.60
-    xor_p 1.00 xor_n 0.60 xnor_n 0.60 xnor_p 0.60
-    restore_n 0.50 restore_p 0.50
-    a1_n 0.40 a1_p 1.00 a2_n 0.80 a2_p 0.50
-    a3_n 0.40 a3_p 1.00 a4_n 0.80 a4_p 0.50
-    nor_n 0.40 nor_p 1.20 nand_n 0.90 nand_p 0.50
-    drive_n 0.80 drive_p 1.20
+    tg_n 0.40 tg_p 0.60 inv1_n 0.40 inv1_p 0.60
+    xor_x_n 0.90 xnor_x_n 0.80 xor_y_n 0.90 xnor_y_n 0.90
+    xor_p 1.20 xnor_p 1.20
+    restore_n 0.90 restore_p 1.00
+    a1_n 0.50 a1_p 0.90 a2_n 0.70 a2_p 0.50
+    a3_n 0.40 a3_p 0.60 a4_n 0.40 a4_p 0.60
+    nor_n 0.60 nor_p 1.20 nand_n 0.90 nand_p 0.60
+    drive_n 1.80 drive_p 2.40
+    drive_z_p 1.80 drive_zb_n 1.20
 }
 
 # Each group: NMOS slots, PMOS slots, NMOS widths, PMOS widths.
@@ -22,8 +24,10 @@ proc inverter {in out wn wp} {
 }
 
 proc driver {in out wn wp} {
+    set fn [expr {$wn / 2.0}]
+    set fp [expr {$wp / 2.0}]
     return [list [list VSS $in $out $in VSS] [list VDD $in $out $in VDD] \
-        [list $wn $wn] [list $wp $wp]]
+        [list $fn $fn] [list $fp $fp]]
 }
 
 # 4-transistor XOR: PMOS pass devices, NMOS series pull-down. The series
@@ -50,11 +54,11 @@ set groups [list \
     [restore lo hi hi lo $w(tie_n) $w(tie_p)] \
     [list {n1 hi B2I1 - -} {- - B2I1 lo n1} [list $w(tg_n) -] [list - $w(tg_p)]] \
     [inverter B2I1 n1n $w(inv1_n) $w(inv1_p)] \
-    [xor4 B2I B2IM1 x1 $w(xor_n) $w(xor_p)] \
-    [xnor4 B2I B2IM1 x1n $w(xnor_n) $w(xnor_p)] \
+    [xor4 B2I B2IM1 x1 $w(xor_x_n) $w(xor_p)] \
+    [xnor4 B2I B2IM1 x1n $w(xnor_x_n) $w(xnor_p)] \
     [restore x1 x1n x1n x1 $w(restore_n) $w(restore_p)] \
-    [xor4 B2I1 B2I y1 $w(xor_n) $w(xor_p)] \
-    [xnor4 B2I1 B2I y1n $w(xnor_n) $w(xnor_p)] \
+    [xor4 B2I1 B2I y1 $w(xor_y_n) $w(xor_p)] \
+    [xnor4 B2I1 B2I y1n $w(xnor_y_n) $w(xnor_p)] \
     [restore y1 y1n y1n y1 $w(restore_n) $w(restore_p)] \
     [list {zb2 x1 VSS y1 zb2} {VDD x1 = y1 zb2} [list $w(nor_n) $w(nor_n)] [list $w(nor_p) $w(nor_p)]] \
     [list {VSS x1n = y1n z2} {z2 x1n VDD y1n z2} [list $w(nand_n) $w(nand_n)] [list $w(nand_p) $w(nand_p)]] \
@@ -62,8 +66,8 @@ set groups [list \
     [inverter x1n x2 $w(a2_n) $w(a2_p)] \
     [inverter n1 nb2 $w(a3_n) $w(a3_p)] \
     [inverter n1n n2 $w(a4_n) $w(a4_p)] \
-    [driver z2 ZB $w(drive_n) $w(drive_p)] \
-    [driver zb2 Z $w(drive_n) $w(drive_p)] \
+    [driver z2 ZB $w(drive_zb_n) $w(drive_p)] \
+    [driver zb2 Z $w(drive_n) $w(drive_z_p)] \
     [driver x2 XB $w(drive_n) $w(drive_p)] \
     [driver xb2 X $w(drive_n) $w(drive_p)] \
     [driver n2 NEGB $w(drive_n) $w(drive_p)] \
