@@ -10,7 +10,8 @@ budgets. They worked by reading and estimating, and nothing was simulated.
 Their serious faults are DR-1 to DR-10, merged where two readers found the
 same one, and their three minor points follow as M-1 to M-3. A second review
 of the plan, also by reading, raised R2-1 and R2-2. DR-11 to DR-14 were found
-while drawing the first cells, from signoff's drc and abutment reports. Steps are those of the order of work in the
+while drawing the first cells, from signoff's drc and abutment reports, and
+DR-15 and DR-16 from the encoder bench. Steps are those of the order of work in the
 fused-booth-slice architecture.
 
 .. list-table:: Findings
@@ -211,3 +212,30 @@ fused-booth-slice architecture.
        row's tap after boothenc and its endcap keep LU.a.
      - signoff drc, which places boothenc between taps; the width is in the
        pending list as project:boothenc:width
+   * - DR-15
+     - high
+     - boothenc under its design load on the extracted netlist takes up to
+       372 ps at typ_1p20V_25C and 609 ps at slow_1p08V_125C (Z falling into
+       state 000), against the 90 to 140 ps that DR-9's stage sum allowed.
+       With clock-to-Q and the decoder added, the clock-to-PP rows (520 and
+       760 ps) cannot be met. The pass-transistor XOR brings a falling
+       output only to about 0.5 V before its restore pair finishes it, and
+       each stage then takes 60 to 90 ps into its load.
+     - Not fixed in this step. boothenc is re-sized against ppdec_tg's
+       measured input capacitance in step 3, which replaces the assumed
+       design load (nine kit-inverter inputs and 60 um of Metal3, about
+       45 fF), and the XOR stage is reworked then.
+     - encoder bench (figures in the specification, section Encoder bench);
+       pending rows project:boothenc:speed and the clock-to-PP rows
+   * - DR-16
+     - high
+     - NEG arrives 144 ps (typical) and 239 ps (slow) apart from the selects
+       in the worst of the 20 transitions where both switch, and NEG's own
+       arrival moves by about 100 ps with the other inputs. At the decoder's
+       XOR this is the DR-2 glitch.
+     - Not fixed in this step, for the reason of DR-15: the NEG path is
+       matched again once the selects' final delay is known. The
+       transitions are listed as misses of the glitch row.
+     - encoder bench, stretch row encoder_neg_select_skew; pending rows
+       project:glitch:encoder_skew
+

@@ -708,3 +708,75 @@ reference of the equations above. Only a last line of SIGNOFF PASS is signed
 off. What is not met yet
 is listed with its reason in the pending list, which CI prints with the
 verdict.
+
+
+Encoder bench
+=============
+
+boothenc is built in three stages. Stage 1 has two non-full-swing XOR and
+XNOR pairs of four transistors each (B2I with B2IM1 for X, B2I1 with B2I for
+the ZB detection). Each XNOR pulls its XOR to ground and each XOR lifts its
+XNOR, so the weak level of a pass-transistor output is restored. NEG takes a
+transmission gate held on by a tie pair, and NEGB an inverter. Stage 2 has
+four inverters, ZB as the NOR of the two XORs and Z as the NAND of the two
+XNORs. Stage 3 has six two-finger drivers. Every output therefore passes
+exactly three stages. The cell is 79 sites (37.92 um) wide and holds 54
+transistors, and `signoff run` extracts 74.4 fF of wiring from it.
+
+benches/boothenc_load.sp (written by benches/boothenc_load.tcl) walks the
+three inputs through all 56 transitions of the eight encoder states, one state
+a nanosecond, with the design load on every output. Its post-processing
+(benches/boothenc_load_post.tcl) reports every output's level at the end of
+each state and its arrival after each transition, from the input's 50 % point
+to the output's 50 % point. The run behind the figures below is
+`signoff run signoff/fused_booth_slice.toml` at commit 1f6134a, on Magic's
+extracted netlist, and its full output is kept in doc/reports/.
+
+.. list-table:: boothenc under its design load
+   :header-rows: 1
+
+   * - figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - worst level, % of vdd from the rail
+     - 0.00
+     - 0.23
+   * - NEG arrival, ps
+     - 198 to 299
+     - 319 to 486
+   * - NEGB arrival, ps
+     - 263 to 341
+     - 428 to 547
+   * - X arrival, ps
+     - 214 to 301
+     - 350 to 492
+   * - XB arrival, ps
+     - 255 to 280
+     - 408 to 451
+   * - Z arrival, ps
+     - 235 to 372
+     - 369 to 609
+   * - ZB arrival, ps
+     - 214 to 307
+     - 344 to 492
+   * - worst NEG against X, XB, Z or ZB, ps
+     - 143.6
+     - 238.7
+
+Every output settles within 10 % of its rail at both corners, so DR-1 is met.
+DR-2 is not: NEG and the selects arrive more than 10 ps apart in all 20
+transitions where both switch (000 to 100 and back, 000 to 101 and back, 000
+to 110 and back, 111 to 001, 001 to 100 and back, 001 to 111, 111 to 010, 010
+to 100 and back, 010 to 111, 111 to 011, 011 to 101 and back, 011 to 110 and
+back, 011 to 111), at both corners. These transitions are listed as misses of
+the glitch row in the pending list. NEG's own arrival moves by 100 ps with the
+other two inputs. Its stage-2 inverters are small and drive long Metal3 tracks
+beside the switching select tracks, which we take to be the cause, but that
+has not been simulated apart. The arrivals are also far
+over the 90 to 140 ps that the design review allowed the encoder, so the
+clock-to-PP rows cannot be met with this encoder (design review DR-15).
+
+The post-processing is tested in tests/tcl/boothenc_load_post.test against
+waveforms whose crossings are known by construction: a 100 ps shift between
+input and output ramps must read as exactly 100.0 ps, and levels of 9.5 and
+10.5 % from a rail must fall on either side of the limit.
