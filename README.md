@@ -28,10 +28,10 @@ LVS, the abutment and LEF checks, the specification benches in ngspice and the
 planted faults. It is a required tool and is not part of this repository.
 
 Besides it the flow uses Magic 8.3, ngspice 45, KLayout, Icarus Verilog 13,
-tclsh 8.6 with tcltest and tcllib, GNU make and the IHP SG13G2 PDK under
-`$PDK_ROOT`. `.ci/run` installs what Debian's packages provide (make, tcl,
-tcllib, rsync) and checks that the EDA tools and the PDK are present, failing
-when one is missing. The EDA tools themselves are expected on the machine, as
+tclsh 8.6 with tcltest, GNU make and the IHP SG13G2 PDK under
+`$PDK_ROOT`. `.ci/run` installs what Debian's packages provide (make and tcl,
+which brings tclsh and tcltest) and checks that the EDA tools and the PDK are
+present, failing when one is missing. The EDA tools themselves are expected on the machine, as
 the chip image provides them.
 
 ## Layout
