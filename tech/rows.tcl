@@ -426,6 +426,7 @@ proc fbs::rows::route {points pins tracks width outputs} {
         set ty [expr {0.42 * [dict get $tracks $net]}]
         fbs::via via2 $x $ty y x
         dict lappend spans $net $x
+        lappend m2 [list $net [list [expr {$x - 0.10}] 0.40 [expr {$x + 0.10}] 3.38] -10]
     }
 
     # Metal2 spacing between nets

@@ -53,9 +53,15 @@ proc fbs::erase_rect {layer x1 y1 x2 y2} {
     erase $layer
 }
 
+# Data track k lies on the tech LEF's Metal2 grid, x = 0.48 k. Track 0 is the
+# cell edge and is never used.
 proc fbs::data_x {track} {
     variable site
-    return [expr {$site / 2.0 + $site * $track}]
+    variable width
+    if {$track < 1 || ([info exists width] && $site * $track > $width - $site + 1e-9)} {
+        error "data track $track is on or beyond a cell edge"
+    }
+    return [expr {$site * $track}]
 }
 
 proc fbs::control_y {name} {

@@ -75,11 +75,10 @@ set groups [list \
 ]
 lassign [fbs::rows::join_groups $groups] nrow prow nwidths pwidths
 
-# B inputs on data tracks 1 to 3, devices after them; track 0 stays empty so
-# that no Metal3 comes within 0.12 um of the left edge
+# B inputs on data tracks 1 to 3, devices after them
 set pins [list [list B2IM1 [fbs::data_x 1]] [list B2I [fbs::data_x 2]] [list B2I1 [fbs::data_x 3]]]
 set outputs {NEG NEGB X XB Z ZB}
-set x0 2.10
+set x0 1.74
 
 proc mark_wide {row slots} {
     foreach slot $slots {
@@ -127,7 +126,7 @@ layout $nrow $prow $nwidths $pwidths $width
 # ports in the schematic's order
 foreach pin [list [lindex $pins 2] [lindex $pins 1] [lindex $pins 0]] {
     lassign $pin net x
-    fbs::data_pin $net [expr {int(($x - 0.24) / 0.48 + 0.5)}] 0.40 3.38 input
+    fbs::data_pin $net [expr {int($x / $fbs::site + 0.5)}] 0.40 3.38 input
 }
 foreach out $outputs {
     set x1 [expr {[tcl::mathfunc::min {*}[lmap p $points {expr {[lindex $p 0] eq $out ? [lindex $p 2] : 1e9}}]] - 0.145}]

@@ -83,4 +83,8 @@ test rows-4.3 {a riser shorter than 0.72 um is stretched for M2.d} -body {
     format %.3f [expr {$y2 - $y1}]
 } -result 0.720
 
+test template-1.1 {data tracks sit on x = 0.48 k, never on the cell edge} -body {
+    list [fbs::data_x 1] [fbs::data_x 3] [catch {fbs::data_x 0}]
+} -result {0.48 1.44 1}
+
 cleanupTests
