@@ -11,7 +11,10 @@ Their serious faults are DR-1 to DR-10, merged where two readers found the
 same one, and their three minor points follow as M-1 to M-3. A second review
 of the plan, also by reading, raised R2-1 and R2-2. DR-11 to DR-14 were found
 while drawing the first cells, from signoff's drc and abutment reports, and
-DR-15 and DR-16 from the encoder bench. Steps are those of the order of work in the
+DR-15 and DR-16 from the encoder bench. R3-1 to R3-9 come from a third
+review, of the specification's changes to the plan, by a reader who saw only
+the plan, the locked limits and the specification and who worked by reading and
+estimating. Steps are those of the order of work in the
 fused-booth-slice architecture.
 
 .. list-table:: Findings
@@ -201,7 +204,7 @@ fused-booth-slice architecture.
      - boothenc's own routing (a Metal2 riser from each contact or gate to
        its net's Metal3 track) needs 0.41 um between risers, so the router
        widens every source/drain slot whose risers would crowd a gate's.
-       The cell comes out at 79 sites (37.92 um), which keeps LU.a (20 um)
+       The cell comes out at 78 sites (37.44 um), which keeps LU.a (20 um)
        only because taps stand at both sides, and misses the plan's aim of
        every device within about 12 um of a tap. It also leaves no Metal2
        track free over the encoder column.
@@ -215,7 +218,7 @@ fused-booth-slice architecture.
    * - DR-15
      - high
      - boothenc under its design load on the extracted netlist takes up to
-       372 ps at typ_1p20V_25C and 609 ps at slow_1p08V_125C (Z falling into
+       372 ps at typ_1p20V_25C and 608 ps at slow_1p08V_125C (Z falling into
        state 000), against the 90 to 140 ps that DR-9's stage sum allowed.
        With clock-to-Q and the decoder added, the clock-to-PP rows (520 and
        760 ps) cannot be met. The pass-transistor XOR brings a falling
@@ -238,4 +241,98 @@ fused-booth-slice architecture.
        transitions are listed as misses of the glitch row.
      - encoder bench, stretch row encoder_neg_select_skew; pending rows
        project:glitch:encoder_skew
+   * - R3-1
+     - high
+     - The encoder bench drives B2I1, B2I and B2IM1 from ideal sources, but in
+       the macro a dff4_sc output drives the pass-transistor XOR's output
+       node and part of boothenc's wiring. The odd B bits also feed two
+       encoders (B2I1 of row i is B2IM1 of row i+1) and the even bits one,
+       so the B register's loads differ.
+     - The encoder is given a budget of about 150 ps typical and 250 ps slow
+       for its slowest output when it is redrawn, and its bench is then
+       driven from the extracted dff4_sc with each B bit's real fan-out. The
+       B loads are balanced like the A loads (specification, A register).
+     - steps 3 and 5; pending rows project:boothenc:speed and the
+       clock-to-PP rows
+   * - R3-2
+     - high
+     - Bit 0 never switches through the AM path (a[-1] = 0), which is gated
+       by the slowest control, Z. Its slowest delay is therefore shorter than
+       the other bits' by at least the Z lag (about 30 ps typical and 60 ps
+       slow, estimated from the encoder bench), against the 8 ps spread.
+     - The six controls' latest arrivals must agree within a few ps, and the
+       decoder's A and AM paths must be equal in delay. Both become figures
+       of the encoder and row benches.
+     - steps 3, 9 and 11 (ppdec_tg, the row array and the spread bench)
+   * - R3-3
+     - high
+     - A PP row with boothenc at 78 sites is about 93 um long, and six rows
+       of 3.78 um make about 2100 um2 before any margin, so the area row
+       cannot be met. A fifth dff4_sc for the A-register copy would need a
+       seventh row (about 2480 um2).
+     - boothenc is redrawn compactly (DR-14), aiming at about 40 sites, and
+       matched A-line buffers are preferred to a fifth dff4_sc unless the
+       register rows are shown to fit.
+     - the area row of signoff spec; pending rows project:boothenc:width and
+       project:review:R2-2
+   * - R3-4
+     - high
+     - The data pins at x = 0.24 + 0.48k lay halfway between the tech LEF's
+       Metal2 tracks (x = 0.48k), so each blocked two tracks and could only
+       be reached off grid in a block routed on the kit's tracks.
+     - Fixed: data pins on x = 0.48k (specification, template and data
+       tracks). libtest will route on the kit's own tracks.
+     - signoff lef and abutment on boothenc; step 4 (libtest)
+   * - R3-5
+     - medium
+     - The encoder bench applies the three inputs as simultaneous ramps, but
+       in the macro the B bits arrive tens of ps apart, and X has 16
+       transitions in which both its inputs switch while it holds. Z (from
+       the NOR) can also lag ZB (from the NAND) by up to about 65 ps at
+       typical, so on entering a neutral state from 2X the decoder's ZB
+       pull-down and its XB-and-Z path can be on together. The plan's list of
+       NEG-and-data cases also names 010 to 101, where no select changes.
+     - The encoder bench counts every mid-rail crossing of an output that
+       should hold (glitches, 0 at both corners). Still to add: runs with
+       about 20 ps of skew between the B inputs, the largest excursion of a
+       holding output, and the overlap of Z with ZB per transition, which
+       ppdec_tg must tolerate or the encoder must order.
+     - encoder bench; steps 3 and 9
+   * - R3-6
+     - medium
+     - A ``when`` on the macro's pins cannot name the side state of its
+       CLK-to-PP arcs, which depends on stored operands, and NEG's arrival
+       moves by 100 ps with the other inputs, which no static side state
+       captures.
+     - Cells with side-state arcs carry ``when`` on their own inputs only.
+       The macro's Liberty gives the pointwise maximum over all side states
+       and simultaneous switching for setup, and the pointwise minimum for
+       hold in an early library that OpenSTA reads with -min.
+     - steps 2, 10 and 13
+   * - R3-7
+     - medium
+     - The macro's NEG output hangs on the row's NEG control net, which adds
+       about a fifth to its load (5 fF and the line to the top edge) and
+       makes NEG's timing depend on the user's load.
+     - A separate driver for the NEG output pin, decided with the macro.
+     - step 10
+   * - R3-8
+     - medium
+     - With boothenc using Metal2 and Metal3 across its width, the NEG pins,
+       the B drops from Metal4 (Via3 and Via2 landing pads) and any power
+       strap have no reserved place over the encoder column, and the
+       specification's free tracks 7 and 8 do not hold in boothenc.
+     - Decided with the macro floorplan: NEG and B pins on Metal4 with the
+       via stack inside boothenc, a stated set of boothenc's Metal3 tracks,
+       and Metal5 power straps over the rails with stacks in tap and endcap.
+     - steps 4 and 10
+   * - R3-9
+     - low
+     - The widest tapless cells (boothenc now, dff4_sc later) hold LU.a
+       only because a tap stands at each side, and the energy limit (1200 fJ)
+       has little margin by a rough estimate of about 1.1 pJ.
+     - Open: ties under the rails inside leaf cells would remove the tap
+       cells and the latch-up margin problem, at the cost of the template's
+       tapless rule. Energy is measured on the row array first.
+     - signoff drc (row cells between taps); step 11 (energy bench)
 

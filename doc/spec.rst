@@ -241,7 +241,8 @@ corner of the outline and VSS along the bottom edge.
        edge, across the whole cell width
      - the kit's rails, so rows flip and share them
    * - data pins
-     - Metal2, vertical, 0.20 um wide, centred on x = 0.24 + 0.48k
+     - Metal2, vertical, 0.20 um wide, centred on x = 0.48k for k = 1 to
+       the width in sites less one, which is the tech LEF's Metal2 grid
      - data runs up the bit columns
    * - control pins
      - Metal3, horizontal, 0.20 um wide, centred on y = 0.42k (k = 1 to 8),
@@ -307,6 +308,11 @@ the macro's straps.
 
 Data tracks
 -----------
+
+The plan put the data pins on x = 0.24 + 0.48k, halfway between the Metal2
+tracks of the kit's tech LEF (pitch 0.48 um, offset 0), where a pin blocks two
+tracks and can only be reached off grid. They now sit on the tracks, and a
+decoder bit of 12 sites has 11 data tracks.
 
 Column j of a PP row carries six Metal2 lines through the decoder bit. A
 carries a[j] and AM carries a[j-1] up the column through all four rows, and
@@ -720,8 +726,8 @@ XNOR, so the weak level of a pass-transistor output is restored. NEG takes a
 transmission gate held on by a tie pair, and NEGB an inverter. Stage 2 has
 four inverters, ZB as the NOR of the two XORs and Z as the NAND of the two
 XNORs. Stage 3 has six two-finger drivers. Every output therefore passes
-exactly three stages. The cell is 79 sites (37.92 um) wide and holds 54
-transistors, and `signoff run` extracts 74.4 fF of wiring from it.
+exactly three stages. The cell is 78 sites (37.44 um) wide and holds 54
+transistors, and `signoff run` extracts 74.2 fF of wiring from it.
 
 benches/boothenc_load.sp (written by benches/boothenc_load.tcl) walks the
 three inputs through all 56 transitions of the eight encoder states, one state
@@ -729,7 +735,7 @@ a nanosecond, with the design load on every output. Its post-processing
 (benches/boothenc_load_post.tcl) reports every output's level at the end of
 each state and its arrival after each transition, from the input's 50 % point
 to the output's 50 % point. The run behind the figures below is
-`signoff run signoff/fused_booth_slice.toml` at commit 1f6134a, on Magic's
+`signoff run signoff/fused_booth_slice.toml` at commit 53b17cc, on Magic's
 extracted netlist, and its full output is kept in doc/reports/.
 
 .. list-table:: boothenc under its design load
@@ -743,10 +749,10 @@ extracted netlist, and its full output is kept in doc/reports/.
      - 0.23
    * - NEG arrival, ps
      - 198 to 299
-     - 319 to 486
+     - 318 to 486
    * - NEGB arrival, ps
      - 263 to 341
-     - 428 to 547
+     - 428 to 546
    * - X arrival, ps
      - 214 to 301
      - 350 to 492
@@ -755,12 +761,12 @@ extracted netlist, and its full output is kept in doc/reports/.
      - 408 to 451
    * - Z arrival, ps
      - 235 to 372
-     - 369 to 609
+     - 369 to 608
    * - ZB arrival, ps
      - 214 to 307
      - 344 to 492
    * - worst NEG against X, XB, Z or ZB, ps
-     - 143.6
+     - 143.5
      - 238.7
 
 Every output settles within 10 % of its rail at both corners, so DR-1 is met.
