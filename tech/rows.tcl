@@ -11,7 +11,7 @@
 # other net is routed on its own Metal3 track.
 
 namespace eval fbs::rows {
-    variable gate 0.13
+    variable gate $fbs::gate_length
     variable sd_between 0.38
     variable sd_wide 0.69
     variable sd_end 0.34
@@ -131,6 +131,10 @@ proc fbs::rows::draw {nrow prow nwidths pwidths x0} {
                 set wg [lindex $widths [expr {$i / 2}]]
                 if {$wg eq "" || $wg eq "-"} {
                     error "$side row: gate slot $i has no width"
+                }
+                set top_max [expr {$side eq "n" ? $fbs::ndiff_top_max : $fbs::pgate_top_max}]
+                if {$bottom + $wg > $top_max + 1e-9} {
+                    error "$side row: a gate of $wg um at slot $i reaches above y = $top_max um"
                 }
                 fbs::rect $diff $left $bottom $right [expr {$bottom + $wg}]
                 continue
@@ -305,10 +309,7 @@ proc fbs::rows::ColumnsClear {net track assigned} {
             lassign [riser $point [dict get $assigned $other]] b1 b2
             foreach range $mine {
                 lassign $range a1 a2
-                if {$a1 < $b2 + 0.21 && $b1 < $a2 + 0.21} {
-                    variable last_clash "$net/$other at x = $key"
-                    return 0
-                }
+                if {$a1 < $b2 + 0.21 && $b1 < $a2 + 0.21} { return 0 }
             }
         }
     }

@@ -14,20 +14,12 @@ namespace eval fbs {
     variable ndiff_top_max 1.38
     variable pdiff_bottom 2.06
     variable pgate_top_max 3.30
-    variable pdiff_top_max 3.40
     variable side_clear_p 0.56
 
     # rules used while drawing
     variable gate_length 0.13
     variable poly_endcap 0.18
-    variable cont 0.16
-    variable cont_to_gate 0.11
     variable cont_in_diff 0.07
-    variable cont_space 0.18
-    variable m1_width 0.16
-    variable m1_space 0.18
-    variable m1_endcap 0.05
-    variable via 0.20
     variable m2_width 0.20
     variable m3_width 0.20
 

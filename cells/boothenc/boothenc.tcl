@@ -109,7 +109,7 @@ proc layout {nrow prow nwidths pwidths width} {
 set fbs::dry 1
 for {set pass 0} {1} {incr pass} {
     set edges [fbs::rows::place $nrow $prow $x0]
-    set sites [expr {int(ceil(([lindex $edges end] + 0.56) / $fbs::site - 1e-9))}]
+    set sites [expr {int(ceil(([lindex $edges end] + $fbs::side_clear_p) / $fbs::site - 1e-9))}]
     set crowded [layout $nrow $prow $nwidths $pwidths [expr {$sites * $fbs::site}]]
     if {![llength $crowded]} break
     if {$pass == 20} {
