@@ -66,39 +66,29 @@ proc fbs::encbench::row_at {rows t} {
     return $index
 }
 
-# First crossing of level by signal name after time from, before time to,
-# linearly interpolated; empty when there is none.
-proc fbs::encbench::crossing {rows name level from to} {
+# Times at which signal name crosses level between times from and to,
+# linearly interpolated.
+proc fbs::encbench::crossings {rows name level from to} {
     set col [column $name]
     set first [row_at $rows $from]
     set last [row_at $rows $to]
+    set times {}
     set previous [lindex $rows $first $col]
     for {set i [expr {$first + 1}]} {$i <= $last} {incr i} {
         set value [lindex $rows $i $col]
-        if {($previous - $level) * ($value - $level) <= 0 && $previous != $value} {
+        if {($previous - $level) * ($value - $level) <= 0 && $previous != $value &&
+            $value != $level} {
             set t1 [lindex $rows [expr {$i - 1}] 0]
             set t2 [lindex $rows $i 0]
-            return [expr {$t1 + ($level - $previous) * ($t2 - $t1) / ($value - $previous)}]
+            lappend times [expr {$t1 + ($level - $previous) * ($t2 - $t1) / ($value - $previous)}]
         }
         set previous $value
     }
-    return {}
+    return $times
 }
 
-proc fbs::encbench::count_crossings {rows name level from to} {
-    set col [column $name]
-    set first [row_at $rows $from]
-    set last [row_at $rows $to]
-    set count 0
-    set previous [lindex $rows $first $col]
-    for {set i [expr {$first + 1}]} {$i <= $last} {incr i} {
-        set value [lindex $rows $i $col]
-        if {($previous - $level) * ($value - $level) < 0} {
-            incr count
-        }
-        set previous $value
-    }
-    return $count
+proc fbs::encbench::crossing {rows name level from to} {
+    return [lindex [crossings $rows $name $level $from $to] 0]
 }
 
 proc fbs::encbench::expected {state} {
@@ -161,7 +151,7 @@ proc fbs::encbench::analyse {rows vdd period start} {
         set arrivals [dict create]
         foreach out $outputs {
             set switches [expr {[dict get $before $out] != [dict get $after $out]}]
-            set crossings [count_crossings $rows $out $half $edge $window_end]
+            set crossings [llength [crossings $rows $out $half $edge $window_end]]
             if {$switches} {
                 set t_out [crossing $rows $out $half $edge $window_end]
                 if {$t_out eq ""} {

@@ -6,9 +6,9 @@
 # diffusion with no contact), "-" (no diffusion) or "L|R" (the left strip
 # ends on net L and the right one starts on net R). A trailing "+" widens the
 # slot so that Metal2 can run on both of its neighbours. A gate slot holds a
-# net or "-". Widths are given per gate slot, and every gate of one strip must
-# have the same width. VSS and VDD contacts are strapped to their rails; every
-# other net is routed on its own Metal3 track.
+# net or "-". Widths are given per gate slot. VSS and VDD contacts are
+# strapped to their rails; every other net is routed on its own Metal3 track,
+# with a Metal2 riser from each contact column or poly contact.
 
 namespace eval fbs::rows {
     variable gate $fbs::gate_length
@@ -35,7 +35,7 @@ proc fbs::rows::parse_sd {entry} {
     }
 }
 
-# x of every slot's left edge, and the cell width in sites.
+# x of every slot's left edge, and of the right end after the last slot.
 proc fbs::rows::place {nrow prow x0} {
     variable gate
     variable sd_between
@@ -105,8 +105,9 @@ proc fbs::rows::place {nrow prow x0} {
     return $edges
 }
 
-# Draws both rows. Returns a list of access points {net kind x ylo yhi}:
-# kind strap is a contact column, kind gate a poly contact.
+# Draws both rows. Returns the slot edges and the access points
+# {net kind x ylo yhi slot}: kind strap is a contact column, kind gate a poly
+# contact.
 proc fbs::rows::draw {nrow prow nwidths pwidths x0} {
     variable gate
     variable pc_y
@@ -122,7 +123,6 @@ proc fbs::rows::draw {nrow prow nwidths pwidths x0} {
         # width; a source/drain slot between gates of different widths is
         # drawn at the smaller width and widened 0.08 um clear of the narrower
         # gate's poly (Gat.d), and its contacts stay within the smaller width.
-        set in_strip 0
         for {set i 0} {$i <= $last} {incr i} {
             set left [lindex $edges $i]
             set right [lindex $edges [expr {$i + 1}]]
@@ -204,7 +204,7 @@ proc fbs::rows::draw {nrow prow nwidths pwidths x0} {
         }
         fbs::rect poly $gx $y1 [expr {$gx + $gate}] $y2
         set cx [expr {$gx + $gate / 2.0}]
-        fbs::poly_contact $cx $pc_y x
+        fbs::poly_contact $cx $pc_y
         lappend points [list $net gate $cx $pc_y $pc_y $i]
     }
     return [list $edges $points]
@@ -229,28 +229,22 @@ proc fbs::rows::contact_column {side contact net cx bottom w slot} {
 # Metal3 track of every net, after the nets in $fixed (net -> track). Tracks
 # are 1 to 8 at y = 0.42 k. Nets are taken in order of their left ends, and a
 # depth-first search undoes a choice that leaves a later net without a track.
-proc fbs::rows::assign_tracks {spans fixed reserved {points {}}} {
+#
+# Risers in one column must clear each other here; risers in neighbouring
+# columns are settled afterwards by widening the slot between them.
+proc fbs::rows::assign_tracks {spans fixed {points {}}} {
     variable track_gap 0.22
     variable column_points {}
     variable net_columns {}
-    variable neighbours {}
     foreach point $points {
         lassign $point net kind x
         set key [format %.3f $x]
         dict lappend column_points $key $point
         dict lappend net_columns $net $key
     }
-    # Risers in one column must clear each other; neighbouring columns are
-    # settled afterwards by widening the slot between them.
-    foreach key [dict keys $column_points] {
-        dict set neighbours $key [list $key]
-    }
     set busy {}
     dict for {net track} $fixed {
         lassign [dict get $spans $net] x1 x2
-        dict lappend busy $track [list $x1 $x2]
-    }
-    foreach {track x1 x2} $reserved {
         dict lappend busy $track [list $x1 $x2]
     }
     set order {}
@@ -280,7 +274,7 @@ proc fbs::rows::Free {busy track x1 x2} {
 
 # Metal2 riser of a point when its net sits on track $track.
 proc fbs::rows::riser {point track} {
-    set ty [expr {0.42 * $track}]
+    set ty [fbs::track_y $track]
     set vy [via_y $point $ty]
     lassign [lindex [m2_shapes [lindex $point 2] $vy $ty] 0] - lo - hi
     return [list $lo $hi]
@@ -290,13 +284,9 @@ proc fbs::rows::riser {point track} {
 proc fbs::rows::ColumnsClear {net track assigned} {
     variable column_points
     variable net_columns
-    variable neighbours
     if {![dict exists $net_columns $net]} { return 1 }
     foreach key [lsort -unique [dict get $net_columns $net]] {
-        set list {}
-        foreach near [dict get $neighbours $key] {
-            lappend list {*}[dict get $column_points $near]
-        }
+        set list [dict get $column_points $key]
         if {[llength $list] < 2} continue
         set mine {}
         foreach point $list {
@@ -325,11 +315,9 @@ proc fbs::rows::Search {order busy assigned} {
     }
     lassign [lindex $order 0] net x1 x2
     variable deepest
-    variable last_clash
     variable deepest_size
     if {[dict size $assigned] >= $deepest_size} {
         set deepest_size [dict size $assigned]
-        unset -nocomplain last_clash
         set why {}
         foreach track {1 2 3 4 5 6 7 8} {
             lappend why $track:[Free $busy $track $x1 $x2][ColumnsClear $net $track $assigned]
@@ -412,7 +400,7 @@ proc fbs::rows::route {points pins tracks width outputs} {
     set spans {}
     foreach point $points {
         lassign $point net kind x
-        set ty [expr {0.42 * [dict get $tracks $net]}]
+        set ty [fbs::track_y [dict get $tracks $net]]
         set vy [via_y $point $ty]
         fbs::via via1 $x $vy [expr {$kind eq "gate" ? "x" : "y"}] y
         fbs::via via2 $x $ty y x
@@ -424,7 +412,7 @@ proc fbs::rows::route {points pins tracks width outputs} {
     }
     foreach pin $pins {
         lassign $pin net x
-        set ty [expr {0.42 * [dict get $tracks $net]}]
+        set ty [fbs::track_y [dict get $tracks $net]]
         fbs::via via2 $x $ty y x
         dict lappend spans $net $x
         lappend m2 [list $net [list [expr {$x - 0.10}] 0.40 [expr {$x + 0.10}] 3.38] -10]
@@ -453,7 +441,7 @@ proc fbs::rows::route {points pins tracks width outputs} {
 
     # Metal3 tracks
     dict for {net xs} $spans {
-        set ty [expr {0.42 * [dict get $tracks $net]}]
+        set ty [fbs::track_y [dict get $tracks $net]]
         set x1 [tcl::mathfunc::min {*}$xs]
         set x2 [tcl::mathfunc::max {*}$xs]
         if {$net in $outputs} {
@@ -570,4 +558,120 @@ proc fbs::rows::join_groups {groups} {
         set rows $joined
     }
     return $rows
+}
+
+# Gate groups: NMOS slots, PMOS slots, NMOS widths, PMOS widths
+
+proc fbs::rows::inverter {in out wn wp} {
+    return [list [list VSS $in $out] [list VDD $in $out] [list $wn] [list $wp]]
+}
+
+# Two-finger inverter; the widths are totals
+proc fbs::rows::driver {in out wn wp} {
+    set fn [expr {$wn / 2.0}]
+    set fp [expr {$wp / 2.0}]
+    return [list [list VSS $in $out $in VSS] [list VDD $in $out $in VDD] \
+        [list $fn $fn] [list $fp $fp]]
+}
+
+proc fbs::rows::nor2 {a b out wn wp} {
+    return [list [list $out $a VSS $b $out] [list VDD $a = $b $out] \
+        [list $wn $wn] [list $wp $wp]]
+}
+
+proc fbs::rows::nand2 {a b out wn wp} {
+    return [list [list VSS $a = $b $out] [list $out $a VDD $b $out] \
+        [list $wn $wn] [list $wp $wp]]
+}
+
+# Transmission gate from $in to $out, its NMOS gate on $gn and PMOS gate on $gp
+proc fbs::rows::tgate {in out gn gp wn wp} {
+    return [list [list $out $gn $in - -] [list - - $in $gp $out] \
+        [list $wn -] [list - $wp]]
+}
+
+# 4-transistor XOR: PMOS pass devices, NMOS series pull-down. The series
+# pair is set one column over, so that the output is the only net that has a
+# contact in both rows of one column.
+proc fbs::rows::xor4 {a b out wn wp} {
+    return [list [list - - $out $a = $b VSS] [list $a $b $out $a $b - -] \
+        [list - $wn $wn] [list $wp $wp -]]
+}
+
+# 4-transistor XNOR: NMOS pass devices, PMOS series pull-up
+proc fbs::rows::xnor4 {a b out wn wp} {
+    return [list [list $a $b $out $a $b - -] [list - - $out $a = $b VDD] \
+        [list $wn $wn -] [list - $wp $wp]]
+}
+
+# An NMOS pulling n_drain low under n_gate beside a PMOS pulling p_drain high
+# under p_gate (a tie pair, or a cross-coupled restore pair)
+proc fbs::rows::pull_pair {n_drain n_gate p_drain p_gate wn wp} {
+    return [list [list $n_drain $n_gate VSS - -] [list - - VDD $p_gate $p_drain] \
+        [list $wn -] [list - $wp]]
+}
+
+# Routes the rows once at cell width $width; returns the access points.
+proc fbs::rows::Layout {rows pins outputs x0 width} {
+    lassign $rows nrow prow nwidths pwidths
+    lassign [draw $nrow $prow $nwidths $pwidths $x0] edges points
+    set spans [spans $points $pins]
+    set fixed {}
+    foreach out $outputs {
+        dict set fixed $out [dict get $fbs::controls $out]
+        lassign [dict get $spans $out] x1 x2
+        dict set spans $out [list $x1 $width]
+    }
+    route $points $pins [assign_tracks $spans $fixed $points] $width $outputs
+    return $points
+}
+
+proc fbs::rows::MarkWide {row slots} {
+    foreach slot $slots {
+        set entry [lindex $row $slot]
+        if {![string match *+ $entry]} { lset row $slot $entry+ }
+    }
+    return $row
+}
+
+# Draws a whole row cell from its gate groups. $pins holds the data pins as
+# {net track} and $outputs the control outputs, each in the schematic's port
+# order; the devices start at x0. Crowded slots are widened in dry runs until
+# the Metal2 risers fit. Returns the access points.
+proc fbs::rows::build {cell groups pins outputs x0} {
+    set rows [join_groups $groups]
+    set pin_x [lmap pin $pins {list [lindex $pin 0] [fbs::data_x [lindex $pin 1]]}]
+
+    set fbs::dry 1
+    for {set pass 0} {1} {incr pass} {
+        set edges [place [lindex $rows 0] [lindex $rows 1] $x0]
+        set sites [expr {int(ceil(([lindex $edges end] + $fbs::side_clear_p) / $fbs::site - 1e-9))}]
+        Layout $rows $pin_x $outputs $x0 [expr {$sites * $fbs::site}]
+        variable crowded
+        if {![llength $crowded]} break
+        if {$pass == 20} {
+            set fbs::dry 0
+            error "$cell: Metal2 still crowded at slots $crowded"
+        }
+        lset rows 0 [MarkWide [lindex $rows 0] $crowded]
+        lset rows 1 [MarkWide [lindex $rows 1] $crowded]
+    }
+    set fbs::dry 0
+
+    set width [fbs::begin $cell $sites]
+    set points [Layout $rows $pin_x $outputs $x0 $width]
+    foreach pin $pins {
+        fbs::data_pin [lindex $pin 0] [lindex $pin 1] 0.40 3.38 input
+    }
+    foreach out $outputs {
+        set xs [lmap point $points {
+            if {[lindex $point 0] ne $out} continue
+            lindex $point 2
+        }]
+        fbs::control_pin $out [expr {[tcl::mathfunc::min {*}$xs] - 0.145}] \
+            [expr {$width - 0.12}] output
+    }
+    fbs::rail_ports
+    puts "$cell: $sites sites"
+    return $points
 }

@@ -56,13 +56,18 @@ proc fbs::data_x {track} {
     return [expr {$site * $track}]
 }
 
+# Metal3 track k at y = 0.42 k; controls keep their own track in every cell.
+proc fbs::track_y {track} {
+    variable m1_track
+    return [expr {$m1_track * $track}]
+}
+
 proc fbs::control_y {name} {
     variable controls
-    variable m1_track
     if {![dict exists $controls $name]} {
         error "no control track for $name"
     }
-    return [expr {$m1_track * [dict get $controls $name]}]
+    return [track_y [dict get $controls $name]]
 }
 
 # New cell of $sites sites: outline, NWell and both rails with their ports.
@@ -165,9 +170,8 @@ proc fbs::via {layer x y {lower y} {upper y}} {
     }
 }
 
-# Poly contact centred at (x, y) with its poly pad and a Metal1 pad whose end
-# caps run along $along.
-proc fbs::poly_contact {x y {along x}} {
+# Poly contact centred at (x, y) with its poly pad and Metal1 pad.
+proc fbs::poly_contact {x y} {
     set c 0.08
     set pad 0.15
     rect poly [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
@@ -178,8 +182,8 @@ proc fbs::poly_contact {x y {along x}} {
 }
 
 # Column of diffusion contacts at x from y1 to y2 (contact edges), with its
-# Metal1 strap capped at both ends and grown to M1.d's 0.09 um2 away from
-# the channel. $kind is ndc or pdc.
+# Metal1 strap capped at both ends. A short strap is grown upwards to M1.d's
+# 0.09 um2. $kind is ndc or pdc.
 proc fbs::diff_contacts {kind x y1 y2} {
     set c 0.08
     rect $kind [expr {$x - $c}] $y1 [expr {$x + $c}] $y2

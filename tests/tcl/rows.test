@@ -39,7 +39,7 @@ test rows-2.2 {different nets at a joint break the diffusion} -body {
 } -result {{VSS A Y|Q B Z} {VDD A Y|R B Z}}
 
 test rows-3.1 {overlapping nets get different tracks} -body {
-    set tracks [fbs::rows::assign_tracks {a {0 5} b {1 6}} {} {}]
+    set tracks [fbs::rows::assign_tracks {a {0 5} b {1 6}} {}]
     expr {[dict get $tracks a] != [dict get $tracks b]}
 } -result 1
 
@@ -50,20 +50,20 @@ test rows-3.2 {nets 0.22 um apart share the last free track, 0.20 um apart do no
         dict set spans $net {0 10}
         dict set fixed $net $track
     }
-    set fits [fbs::rows::assign_tracks [dict merge $spans {f1 {0 1} f2 {1.22 2}}] $fixed {}]
-    set clash [catch {fbs::rows::assign_tracks [dict merge $spans {f1 {0 1} f2 {1.20 2}}] $fixed {}}]
+    set fits [fbs::rows::assign_tracks [dict merge $spans {f1 {0 1} f2 {1.22 2}}] $fixed]
+    set clash [catch {fbs::rows::assign_tracks [dict merge $spans {f1 {0 1} f2 {1.20 2}}] $fixed}]
     list [dict get $fits f1] [dict get $fits f2] $clash
 } -result {4 4 1}
 
 test rows-3.3 {nine nets over one span cannot fit eight tracks} -body {
     set spans {}
     foreach net {a b c d e f g h i} { dict set spans $net {0 5} }
-    fbs::rows::assign_tracks $spans {} {}
+    fbs::rows::assign_tracks $spans {}
 } -returnCodes error -match glob -result {no Metal3 track assignment for 9 nets*}
 
 test rows-3.4 {an NMOS net sits at least two tracks below a PMOS net in its column} -body {
     set points [list {n strap 1.0 0.55 1.31 0} {p strap 1.0 2.13 3.19 0}]
-    set tracks [fbs::rows::assign_tracks {n {0.8 1.2} p {0.8 1.2}} {} {} $points]
+    set tracks [fbs::rows::assign_tracks {n {0.8 1.2} p {0.8 1.2}} {} $points]
     list [expr {[dict get $tracks p] - [dict get $tracks n] >= 2}]
 } -result 1
 
