@@ -5,10 +5,25 @@ GDS := $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
 CONFIG := signoff/fused_booth_slice.toml
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+JOBS ?= 0
 
-.PHONY: all cells lef test signoff pending benches clean
+LIBS := $(foreach corner,$(CORNERS),build/lib/fused_booth_slice_$(corner).lib)
+TYP_LIB := build/lib/fused_booth_slice_typ_1p20V_25C.lib
+SLOW_LIB := build/lib/fused_booth_slice_slow_1p08V_125C.lib
+EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(CELLS)))
+CHAR_SOURCES := $(wildcard char/*.tcl) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).char)
 
-all: lef
+.PHONY: all cells lef lib views test signoff pending benches clean
+
+# The committed views (lef/, lib/, the specify blocks and the datasheets)
+# are refreshed only here; signoff's rebuilt check compares them with build/.
+all: lef lib
+	cp $(LIBS) lib/
+	for cell in $(CELLS); do \
+	    cp build/views/cells/$$cell/$$cell.v cells/$$cell/$$cell.v; \
+	    cp build/views/doc/cells/$$cell.rst doc/cells/$$cell.rst; \
+	done
 
 cells: $(GDS)
 
@@ -23,6 +38,26 @@ lef: cells
 	mkdir -p lef
 	for cell in $(CELLS); do cp build/gds/$$cell.lef lef/$$cell.lef; done
 
+# Characterisation on the netlists that signoff extracts
+$(EXTRACTED): $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice)
+	$(SIGNOFF) extract $(CONFIG) $(CELLS)
+
+$(LIBS) &: $(EXTRACTED) $(CHAR_SOURCES) signoff/fused_booth_slice.limits.toml
+	$(TCLSH) char/char.tcl -jobs $(JOBS) -out build/lib $(CELLS)
+
+# Views generated from the Liberty just built
+lib: views
+
+views: $(LIBS)
+	rm -rf build/views
+	mkdir -p build/views/doc/cells
+	for cell in $(CELLS); do \
+	    mkdir -p build/views/cells/$$cell; \
+	    cp cells/$$cell/$$cell.v build/views/cells/$$cell/$$cell.v; \
+	    $(TCLSH) char/specify.tcl $(TYP_LIB) build/views/cells/$$cell/$$cell.v || exit 1; \
+	    $(TCLSH) char/datasheet.tcl $$cell build/views/doc/cells/$$cell.rst $(TYP_LIB) $(SLOW_LIB) || exit 1; \
+	done
+
 benches: benches/boothenc_load.sp
 
 benches/boothenc_load.sp: benches/boothenc_load.tcl benches/encoder_walk.tcl
@@ -30,10 +65,10 @@ benches/boothenc_load.sp: benches/boothenc_load.tcl benches/encoder_walk.tcl
 
 include verify/Makefile.inc
 
-test: cells verify-tcl verify-boothenc signoff
+test: cells views verify-tcl verify-boothenc signoff
 
 # SIGNOFF OPEN passes while the pending list holds what is not met yet.
-signoff: cells
+signoff: cells views
 	@status=0; $(SIGNOFF) run $(CONFIG) > build/signoff.txt 2>&1 || status=$$?; \
 	cat build/signoff.txt; \
 	echo "signoff/pending:"; grep -v '^[[:space:]]*#' signoff/pending | grep -v '^[[:space:]]*$$' | sed 's/^/  /'; \

@@ -1,0 +1,485 @@
+#!/usr/bin/env tclsh
+# Cell datasheet in reStructuredText, from the committed Liberty and LEF views
+
+source [file join [file dirname [file normalize [info script]]] libread.tcl]
+
+namespace eval fbs::datasheet {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable site_width 0.48
+    variable row_height 3.78
+    variable load 0.005
+
+    # name, Liberty nom_voltage and nom_temperature, input transition (ns)
+    variable corners {
+        typ_1p20V_25C 1.2 25 0.040
+        slow_1p08V_125C 1.08 125 0.060
+    }
+    variable kit_pattern {ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_CORNER.lib}
+}
+
+# Inputs
+
+proc fbs::datasheet::read_description {path cellName} {
+    if {![file exists $path]} {
+        error "$path: no such cell description"
+    }
+    set channel [open $path r]
+    set kept {}
+    foreach line [split [read $channel] \n] {
+        if {[string index [string trimleft $line] 0] eq "#"} {
+            continue
+        }
+        lappend kept $line
+    }
+    close $channel
+    set description [join $kept \n]
+    if {[catch {dict size $description}]} {
+        error "$path: not a Tcl dict"
+    }
+    foreach key {cell about inputs outputs compare} {
+        if {![dict exists $description $key]} {
+            error "$path: no $key"
+        }
+    }
+    if {[dict get $description cell] ne $cellName} {
+        error "$path: describes cell [dict get $description cell], not $cellName"
+    }
+    set compare [dict get $description compare]
+    if {[catch {dict size $compare}] || ![dict exists $compare kit] || ![dict exists $compare arcs]} {
+        error "$path: compare needs kit and arcs"
+    }
+    foreach arc [dict get $compare arcs] {
+        if {[llength $arc] != 4} {
+            error "$path: compare arc \"$arc\" is not {input output kit_input kit_output}"
+        }
+    }
+    return $description
+}
+
+proc fbs::datasheet::read_size {path cellName} {
+    if {![file exists $path]} {
+        error "$path: no such LEF file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set macro [string first "MACRO $cellName\n" $text]
+    if {$macro < 0} {
+        error "$path: no MACRO $cellName"
+    }
+    if {![regexp -start $macro {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]} {
+        error "$path: no SIZE line in MACRO $cellName"
+    }
+    foreach value [list $width $height] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$path: SIZE $width BY $height is not a size"
+        }
+    }
+    list $width $height
+}
+
+# The Liberty's nominal point must be the corner's, which catches the two
+# files given the wrong way round.
+proc fbs::datasheet::check_corner {library corner voltage temperature} {
+    set path [dict get $library file]
+    foreach {key expected} [list nom_voltage $voltage nom_temperature $temperature] {
+        set value [fbs::libread::number $library $key]
+        if {abs($value - $expected) > 1e-9} {
+            error "$path: $key is [fbs::libread::attribute $library $key], not $expected of $corner"
+        }
+    }
+}
+
+# Delays are read in ns, loads in pF, energies in pJ and leakage in pW.
+proc fbs::datasheet::check_units {library} {
+    set path [dict get $library file]
+    foreach {key expected} {time_unit 1ns voltage_unit 1V leakage_power_unit 1pW} {
+        set value [fbs::libread::attribute $library $key]
+        if {$value ne $expected} {
+            error "$path: $key is \"$value\", not $expected"
+        }
+    }
+    set capacitance [fbs::libread::attribute $library capacitive_load_unit]
+    if {[llength $capacitance] != 2 || [lindex $capacitance 0] != 1
+            || [string tolower [lindex $capacitance 1]] ne "pf"} {
+        error "$path: capacitive_load_unit is ([join $capacitance {, }]), not (1, pf)"
+    }
+}
+
+proc fbs::datasheet::check_pins {cell description path} {
+    set listed [lsort [concat [dict get $description inputs] [dict keys [dict get $description outputs]]]]
+    set found [lsort [lmap pin [fbs::libread::pins $cell] {fbs::libread::name $pin}]]
+    if {$listed ne $found} {
+        error "[fbs::libread::where $cell]: pins {$found} differ from {$listed} in $path"
+    }
+}
+
+# Numbers
+
+proc fbs::datasheet::ps {value} {
+    Fixed [expr {$value * 1000.0}] 1
+}
+
+proc fbs::datasheet::Fixed {value places} {
+    set text [format %.${places}f $value]
+    if {[regexp {^-0\.?0*$} $text]} {
+        set text [string range $text 1 end]
+    }
+    return $text
+}
+
+proc fbs::datasheet::sites {width} {
+    variable site_width
+    set count [expr {$width / $site_width}]
+    if {abs($count - round($count)) < 1e-6} {
+        return [expr {round($count)}]
+    }
+    Fixed $count 2
+}
+
+proc fbs::datasheet::relative {path} {
+    variable root
+    set full [file normalize $path]
+    if {[string first $root/ $full] == 0} {
+        return [string range $full [string length $root/] end]
+    }
+    return $path
+}
+
+# rst table
+
+proc fbs::datasheet::table {header rows} {
+    set widths {}
+    foreach cell $header {
+        lappend widths [string length $cell]
+    }
+    foreach row $rows {
+        set column 0
+        foreach cell $row {
+            if {[string length $cell] > [lindex $widths $column]} {
+                lset widths $column [string length $cell]
+            }
+            incr column
+        }
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set lines [list $rule [Row $header $widths] $rule]
+    foreach row $rows {
+        lappend lines [Row $row $widths]
+    }
+    lappend lines $rule
+    return $lines
+}
+
+proc fbs::datasheet::Row {cells widths} {
+    set padded {}
+    foreach cell $cells width $widths {
+        lappend padded [format %-${width}s $cell]
+    }
+    string trimright [join $padded "  "]
+}
+
+proc fbs::datasheet::section {title} {
+    list "" $title [string repeat - [string length $title]] ""
+}
+
+proc fbs::datasheet::titled_table {title header rows} {
+    set lines [list ".. table:: $title" ""]
+    foreach line [table $header $rows] {
+        lappend lines "   $line"
+    }
+    return $lines
+}
+
+# Arcs
+
+proc fbs::datasheet::timing_groups {cell} {
+    set groups {}
+    foreach pin [fbs::libread::pins $cell] {
+        foreach group [fbs::libread::timing $pin] {
+            lappend groups [list [fbs::libread::name $pin] $group]
+        }
+    }
+    return $groups
+}
+
+proc fbs::datasheet::power_groups {cell} {
+    set groups {}
+    foreach pin [fbs::libread::pins $cell] {
+        foreach group [fbs::libread::internal_power $pin] {
+            lappend groups [list [fbs::libread::name $pin] $group]
+        }
+    }
+    return $groups
+}
+
+# Largest cell_rise and cell_fall over the timing groups from input to
+# output, which may come from different groups
+proc fbs::datasheet::worst_delays {cell input output slew} {
+    variable load
+    set rise ""
+    set fall ""
+    foreach group [fbs::libread::timing [fbs::libread::pin $cell $output]] {
+        if {[fbs::libread::attribute $group related_pin] ne $input} {
+            continue
+        }
+        set groupRise [fbs::libread::lookup [fbs::libread::table $group cell_rise] $slew $load]
+        set groupFall [fbs::libread::lookup [fbs::libread::table $group cell_fall] $slew $load]
+        if {$rise eq "" || $groupRise > $rise} {
+            set rise $groupRise
+        }
+        if {$fall eq "" || $groupFall > $fall} {
+            set fall $groupFall
+        }
+    }
+    if {$rise eq ""} {
+        error "[fbs::libread::where $cell]: cell [fbs::libread::name $cell] has no timing from $input to $output"
+    }
+    list $rise $fall
+}
+
+# Document
+
+proc fbs::datasheet::render {cellName description size libraries kitLibraries sources} {
+    variable corners
+    variable load
+    variable row_height
+    lassign $size width height
+    set compare [dict get $description compare]
+    set kitName [dict get $compare kit]
+    set typ [fbs::libread::cell [dict get $libraries typ_1p20V_25C] $cellName]
+
+    set lines [Wrap ".. " "   " "Generated by char/datasheet.tcl from [join [lrange $sources 0 end-1] {, }]\
+        and [lindex $sources end]. Do not edit it by hand; rebuild it instead."]
+    lappend lines ""
+    lappend lines $cellName [string repeat = [string length $cellName]] "" [dict get $description about]
+
+    # pins
+    set pinRows {}
+    foreach pin [fbs::libread::pins $typ] {
+        set pinName [fbs::libread::name $pin]
+        set row [list $pinName [fbs::libread::attribute $pin direction]]
+        foreach {corner voltage temperature slew} $corners {
+            set cornerPin [fbs::libread::pin [fbs::libread::cell [dict get $libraries $corner] $cellName] $pinName]
+            if {[fbs::libread::attribute $cornerPin direction] ne "input"
+                    && [fbs::libread::attribute $cornerPin capacitance ""] eq ""} {
+                lappend row ""
+            } else {
+                lappend row [Fixed [expr {[fbs::libread::capacitance $cornerPin] * 1000.0}] 2]
+            }
+        }
+        lappend pinRows $row
+    }
+    if {[llength $pinRows] == 0} {
+        lappend lines "" "The cell has no signal pins and no timing."
+    } else {
+        lappend lines {*}[section Pins]
+        lappend lines "Input capacitance is in fF at typ_1p20V_25C and slow_1p08V_125C." ""
+        lappend lines {*}[table {Pin Direction "Capacitance, typ (fF)" "Capacitance, slow (fF)"} $pinRows]
+    }
+
+    # functions
+    set functionRows {}
+    foreach pin [fbs::libread::pins $typ] {
+        if {[fbs::libread::attribute $pin direction] ni {output inout}} {
+            continue
+        }
+        lappend functionRows [list [fbs::libread::name $pin] "``[fbs::libread::attribute $pin function]``"]
+    }
+    if {[llength $functionRows] > 0} {
+        lappend lines {*}[section Function]
+        lappend lines {*}[table {Output "Liberty function"} $functionRows]
+    }
+
+    # size
+    set area [fbs::libread::area $typ]
+    lappend lines {*}[section Size]
+    lappend lines "The cell is [sites $width] sites ([Fixed $width 3] um) wide and\
+        [Fixed $height 3] um high. Its Liberty area is [Fixed $area 2] um2."
+
+    # delay and energy
+    if {[llength [timing_groups $typ]] > 0} {
+        lappend lines {*}[section Delay]
+        lappend lines "Delays and output transitions are in ps, into a [Fixed [expr {$load * 1000}] 0] fF load."
+        foreach {corner voltage temperature slew} $corners {
+            set rows {}
+            set cornerCell [fbs::libread::cell [dict get $libraries $corner] $cellName]
+            foreach item [timing_groups $cornerCell] {
+                lassign $item output group
+                set row [list [fbs::libread::attribute $group related_pin] $output \
+                    [Shown [fbs::libread::attribute $group when ""]]]
+                foreach kind {cell_rise cell_fall rise_transition fall_transition} {
+                    lappend row [ps [fbs::libread::lookup [fbs::libread::table $group $kind] $slew $load]]
+                }
+                lappend rows $row
+            }
+            lappend lines ""
+            lappend lines {*}[titled_table "$corner, [ps $slew] ps input transition" \
+                {Input Output When "Rise delay" "Fall delay" "Rise transition" "Fall transition"} $rows]
+        }
+    }
+    if {[llength [power_groups $typ]] > 0} {
+        lappend lines {*}[section Energy]
+        lappend lines "Internal energy per output transition is in fJ, into a [Fixed [expr {$load * 1000}] 0] fF load."
+        foreach {corner voltage temperature slew} $corners {
+            set rows {}
+            set cornerCell [fbs::libread::cell [dict get $libraries $corner] $cellName]
+            foreach item [power_groups $cornerCell] {
+                lassign $item pinName group
+                set row [list [fbs::libread::attribute $group related_pin ""] $pinName \
+                    [Shown [fbs::libread::attribute $group when ""]]]
+                foreach kind {rise_power fall_power} {
+                    set energy [fbs::libread::lookup [fbs::libread::table $group $kind] $slew $load]
+                    lappend row [Fixed [expr {$energy * 1000.0}] 2]
+                }
+                lappend rows $row
+            }
+            lappend lines ""
+            lappend lines {*}[titled_table "$corner, [ps $slew] ps input transition" \
+                {Input Pin When Rise Fall} $rows]
+        }
+    }
+
+    # leakage
+    set rows {}
+    foreach {corner voltage temperature slew} $corners {
+        set cornerCell [fbs::libread::cell [dict get $libraries $corner] $cellName]
+        lappend rows [list $corner [Fixed [fbs::libread::number $cornerCell cell_leakage_power] 1]]
+    }
+    lappend lines {*}[section Leakage]
+    lappend lines {*}[table {Corner "Leakage (pW)"} $rows]
+
+    # comparison
+    set arcs [dict get $compare arcs]
+    set kitTyp [fbs::libread::cell [dict get $kitLibraries typ_1p20V_25C] $kitName]
+    set kitWidth [expr {[fbs::libread::area $kitTyp] / $row_height}]
+    lappend lines {*}[section "Against $kitName"]
+    lappend lines {*}[table {Cell "Width (sites)" "Width (um)"} [list \
+        [list $cellName [sites $width] [Fixed $width 3]] \
+        [list $kitName [sites $kitWidth] [Fixed $kitWidth 3]]]]
+    lappend lines "" "The kit cell's width is its Liberty area over the [Fixed $row_height 2] um row height.\
+        $cellName is [Fixed [expr {$width / $kitWidth}] 2] times as wide as $kitName."
+    if {[llength $arcs] > 0} {
+        lappend lines "" "Each delay below is the largest over the timing groups of its pin pair,\
+            on our side as on the kit's."
+    }
+    foreach {corner voltage temperature slew} $corners {
+        if {[llength $arcs] == 0} {
+            break
+        }
+        set ours [fbs::libread::cell [dict get $libraries $corner] $cellName]
+        set kit [fbs::libread::cell [dict get $kitLibraries $corner] $kitName]
+        set rows {}
+        foreach arc $arcs {
+            lassign $arc input output kitInput kitOutput
+            set ourDelays [worst_delays $ours $input $output $slew]
+            set kitDelays [worst_delays $kit $kitInput $kitOutput $slew]
+            foreach edge {Rise Fall} ourDelay $ourDelays kitDelay $kitDelays {
+                lappend rows [list "$input to $output" "$kitInput to $kitOutput" $edge \
+                    [ps $ourDelay] [ps $kitDelay] [Fixed [expr {$ourDelay / $kitDelay}] 2]]
+            }
+        }
+        lappend lines ""
+        lappend lines {*}[titled_table "$corner, [ps $slew] ps input transition,\
+            [Fixed [expr {$load * 1000}] 0] fF load, worst timing group of each pin pair" \
+            {Ours Kit Edge "Ours (ps)" "Kit (ps)" "Ours / kit"} $rows]
+    }
+    return [join $lines \n]\n
+}
+
+proc fbs::datasheet::Wrap {first rest text} {
+    set lines {}
+    set line $first
+    foreach word [split $text " "] {
+        if {$word eq ""} {
+            continue
+        }
+        if {[string length $line] + [string length $word] > 78 && [string trim $line] ni {.. ""}} {
+            lappend lines [string trimright $line]
+            set line $rest
+        }
+        append line "$word "
+    }
+    lappend lines [string trimright $line]
+    return $lines
+}
+
+proc fbs::datasheet::Shown {when} {
+    if {$when eq ""} {
+        return any
+    }
+    return "``$when``"
+}
+
+proc fbs::datasheet::write {cellName outPath typPath slowPath args} {
+    variable root
+    variable corners
+    variable kit_pattern
+    set options [dict create \
+        -char [file join $root cells $cellName $cellName.char] \
+        -lef [file join $root lef $cellName.lef] \
+        -kit ""]
+    if {[llength $args] % 2} {
+        error "option [lindex $args end] has no value"
+    }
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            error "unknown option $key, expected -char, -lef or -kit"
+        }
+        dict set options $key $value
+    }
+    set kit [dict get $options -kit]
+    if {$kit eq ""} {
+        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+            error "PDK_ROOT is not set, so the kit Liberty cannot be found"
+        }
+        set kit [file join $::env(PDK_ROOT) $kit_pattern]
+    }
+    if {[string first CORNER $kit] < 0} {
+        error "the kit Liberty pattern \"$kit\" has no CORNER"
+    }
+
+    set description [read_description [dict get $options -char] $cellName]
+    set size [read_size [dict get $options -lef] $cellName]
+    set kitName [dict get $description compare kit]
+
+    set libraries {}
+    set kitLibraries {}
+    set kitFiles {}
+    foreach {corner voltage temperature slew} $corners path [list $typPath $slowPath] {
+        set library [fbs::libread::read_file $path]
+        check_units $library
+        check_corner $library $corner $voltage $temperature
+        check_pins [fbs::libread::cell $library $cellName] $description [dict get $options -char]
+        dict set libraries $corner $library
+        set kitPath [string map [list CORNER $corner] $kit]
+        lappend kitFiles [file tail $kitPath]
+        set kitLibrary [fbs::libread::read_file $kitPath [list $kitName]]
+        check_units $kitLibrary
+        check_corner $kitLibrary $corner $voltage $temperature
+        dict set kitLibraries $corner $kitLibrary
+    }
+    set sources [list [relative $typPath] [relative $slowPath] \
+        [relative [dict get $options -char]] [relative [dict get $options -lef]] \
+        "the kit's [join $kitFiles { and }]"]
+
+    set text [render $cellName $description $size $libraries $kitLibraries $sources]
+    set channel [open $outPath w]
+    fconfigure $channel -translation lf -encoding utf-8
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc fbs::datasheet::main {argv} {
+    if {[llength $argv] < 4} {
+        error "usage: tclsh char/datasheet.tcl CELL OUT.rst LIB_TYP LIB_SLOW ?-char PATH? ?-lef PATH? ?-kit PATTERN?"
+    }
+    write {*}$argv
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {fbs::datasheet::main $argv} message]} {
+        puts stderr "datasheet: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,3 @@
+MACRO rbuf
+  SIZE 0.960 BY 3.780 ;
+END rbuf
