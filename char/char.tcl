@@ -1,7 +1,8 @@
 # Characteriser of fused_booth_slice cells: ngspice on extracted netlists, Liberty out
 #
 # tclsh char/char.tcl ?-jobs N? ?-work DIR? ?-out DIR? ?-corners NAMES? CELL...
-# Other options: -lef DIR, -netlists DIR, -cells DIR and -limits FILE.
+# Other options: -lef DIR, -netlists DIR, -cells DIR and -limits FILE;
+# -simulate 0 writes the Liberty again from the logs of the last run.
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -15,6 +16,9 @@ namespace eval fbs::char {
 
     # grid point of the pin capacitance: 96.6 ps, 1 fF
     variable cap_point {1 0}
+
+    # grid point that ranks side states for the fastest group: 96.6 ps, 23.4 fF
+    variable rank_point {1 1}
 }
 
 # Corners of the locked limits file: [[corner]] tables of name, process,
@@ -230,41 +234,64 @@ proc fbs::char::edge_of {sense way} {
 }
 
 # Timing tables of every group: at each grid point the slowest side state
-# its when allows, with that state's transition
+# its when allows, with that state's transition. A group of several side
+# states is followed by one for its fastest state, with that state's when,
+# so that a hold check takes the early arrival.
 proc fbs::char::tables {description measured} {
-    variable slews
-    variable loads
+    variable rank_point
     set groups {}
     foreach group [fbs::describe::timing_groups $description] {
-        set output [dict get $group output]
-        foreach way {rise fall} {
-            set delay {}
-            set transition {}
-            for {set row 0} {$row < [llength $slews]} {incr row} {
-                set delay_row {}
-                set transition_row {}
-                for {set column 0} {$column < [llength $loads]} {incr column} {
-                    set worst ""
-                    foreach side [dict get $group sides] {
-                        set index [event_index $description [dict get $group pin] $side]
-                        set edge [edge_of [dict get $group sense] $way]
-                        set figure [dict get $measured $index [list $row $column] $edge outputs $output]
-                        if {$worst eq "" || [dict get $figure delay] > [dict get $worst delay]} {
-                            set worst $figure
-                        }
-                    }
-                    lappend delay_row [expr {[dict get $worst delay] * 1e9}]
-                    lappend transition_row [expr {[dict get $worst transition] * 1e9}]
-                }
-                lappend delay $delay_row
-                lappend transition $transition_row
+        lappend groups [fill $description $measured $group]
+        if {[llength [dict get $group sides]] < 2} continue
+        set fastest ""
+        foreach side [dict get $group sides] {
+            set index [event_index $description [dict get $group pin] $side]
+            set sum 0.0
+            foreach way {rise fall} {
+                set edge [edge_of [dict get $group sense] $way]
+                set sum [expr {$sum + [dict get $measured $index $rank_point $edge outputs [dict get $group output] delay]}]
             }
-            dict set group cell_$way $delay
-            dict set group ${way}_transition $transition
+            if {$fastest eq "" || $sum < $best} {
+                set fastest $side
+                set best $sum
+            }
         }
-        lappend groups $group
+        set early [dict replace $group sides [list $fastest] when [fbs::describe::minterm $fastest]]
+        lappend groups [fill $description $measured $early]
     }
     return $groups
+}
+
+proc fbs::char::fill {description measured group} {
+    variable slews
+    variable loads
+    set output [dict get $group output]
+    foreach way {rise fall} {
+        set delay {}
+        set transition {}
+        for {set row 0} {$row < [llength $slews]} {incr row} {
+            set delay_row {}
+            set transition_row {}
+            for {set column 0} {$column < [llength $loads]} {incr column} {
+                set worst ""
+                foreach side [dict get $group sides] {
+                    set index [event_index $description [dict get $group pin] $side]
+                    set edge [edge_of [dict get $group sense] $way]
+                    set figure [dict get $measured $index [list $row $column] $edge outputs $output]
+                    if {$worst eq "" || [dict get $figure delay] > [dict get $worst delay]} {
+                        set worst $figure
+                    }
+                }
+                lappend delay_row [expr {[dict get $worst delay] * 1e9}]
+                lappend transition_row [expr {[dict get $worst transition] * 1e9}]
+            }
+            lappend delay $delay_row
+            lappend transition $transition_row
+        }
+        dict set group cell_$way $delay
+        dict set group ${way}_transition $transition
+    }
+    return $group
 }
 
 # Internal energy of each output and related pin, the mean over the side
@@ -338,7 +365,7 @@ proc fbs::char::mean {values} {
 proc fbs::char::main {arguments} {
     global root
     set options [dict create -jobs 0 -work build/char -out build/lib -lef build/gds \
-        -netlists build/extracted -cells cells -limits signoff/fused_booth_slice.limits.toml -corners {}]
+        -netlists build/extracted -cells cells -simulate 1 -limits signoff/fused_booth_slice.limits.toml -corners {}]
     set cells {}
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
@@ -374,16 +401,18 @@ proc fbs::char::main {arguments} {
 
     # one pool for every deck of every corner
     set work [file normalize [dict get $options -work]]
-    set decks {}
-    foreach corner $corners {
-        foreach cell $cells {
-            set netlist [file normalize [file join [dict get $options -netlists] $cell.spice]]
-            lappend decks {*}[plan $cell [dict get $descriptions $cell] $corner $netlist $work]
+    if {[dict get $options -simulate]} {
+        set decks {}
+        foreach corner $corners {
+            foreach cell $cells {
+                set netlist [file normalize [file join [dict get $options -netlists] $cell.spice]]
+                lappend decks {*}[plan $cell [dict get $descriptions $cell] $corner $netlist $work]
+            }
         }
+        set start [clock milliseconds]
+        fbs::run::pool $decks $jobs
+        puts "char: [llength $decks] decks on $jobs workers in [expr {([clock milliseconds] - $start) / 1000}] s"
     }
-    set start [clock milliseconds]
-    fbs::run::pool $decks $jobs
-    puts "char: [llength $decks] decks on $jobs workers in [expr {([clock milliseconds] - $start) / 1000}] s"
 
     foreach corner $corners {
         set library {}

@@ -148,6 +148,11 @@ proc fbs::describe::condition {sides} {
     return [join [lmap term $terms {string cat ( $term )}] |]
 }
 
+# The when of exactly one side state
+proc fbs::describe::minterm {side} {
+    return [join [lmap {pin value} $side {expr {$value ? $pin : "!$pin"}}] &]
+}
+
 proc fbs::describe::has_state {sides state} {
     foreach side $sides {
         set equal 1

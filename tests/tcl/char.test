@@ -163,12 +163,23 @@ proc first_group {measured} {
 test worst-1 {the slower side state is kept, first of two} -setup {
     set fbs::char::slews {0.1}
     set fbs::char::loads {0.01}
+    set fbs::char::rank_point {0 0}
 } -body {
     first_group [measured 90e-12 70e-12]
 } -result {!B 0.09 0.011}
 test worst-2 {the slower side state is kept, second of two} -body {
     first_group [measured 70e-12 90e-12]
 } -result {!B 0.09 0.022}
+proc second_group {measured} {
+    set group [lindex [fbs::char::tables $::xor_cell $measured] 1]
+    list [dict get $group when] [format %.3g [dict get $group cell_rise]]
+}
+test early-1 {the faster side state gets a group of its own, second of two} -body {
+    second_group [measured 90e-12 70e-12]
+} -result {!B&C 0.07}
+test early-2 {the faster side state gets a group of its own, first of two} -body {
+    second_group [measured 70e-12 90e-12]
+} -result {!B&!C 0.07}
 
 # one cell through ngspice: a 1 kohm resistor into the grid's loads. With a
 # 31 ps ramp and tau = R C, the 50 % delay is 0.693 tau and the 20-80 %
