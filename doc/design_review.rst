@@ -11,7 +11,8 @@ Their serious faults are DR-1 to DR-10, merged where two readers found the
 same one, and their three minor points follow as M-1 to M-3. A second review
 of the plan, also by reading, raised R2-1 and R2-2. DR-11 to DR-14 were found
 while drawing the first cells, from signoff's drc and abutment reports, and
-DR-15 and DR-16 from the encoder bench. R3-1 to R3-9 come from a third
+DR-15 and DR-16 from the encoder bench, and DR-17 and DR-18 from the
+characteriser's first runs. R3-1 to R3-9 come from a third
 review, of the specification's changes to the plan, by a reader who saw only
 the plan, the locked limits and the specification and who worked by reading and
 estimating. Steps are those of the order of work in the
@@ -167,9 +168,13 @@ fused-booth-slice architecture.
        later that needs 20 ps of hold, it shows +60 ps where the A path gives
        -40 ps.
      - The fastest side state of each arc is written as its own timing group
-       with its ``when``, so that OpenSTA takes the earliest for hold.
-     - step 2 (the characteriser) and step 13 (the fast corner). Open until
-       then.
+       with its ``when``, so that OpenSTA takes the earliest for hold. The
+       characteriser does this from step 2 on: the state is the one with the
+       least sum of rise and fall delay at 96.6 ps and 23.4 fF, and its group
+       carries that state's full tables.
+     - tests/tcl/char.test (early-1, early-2) and signoff arcs, which
+       simulates every group at its ``when``. The hold corner is still open
+       until the fast corner's Liberty (step 13).
    * - R2-2
      - high
      - Q[7] feeds the A line of column 7 and both inputs of bit 8 (three
@@ -335,4 +340,24 @@ fused-booth-slice architecture.
        cells and the latch-up margin problem, at the cost of the template's
        tapless rule. Energy is measured on the row array first.
      - signoff drc (row cells between taps); step 11 (energy bench)
-
+   * - DR-17
+     - medium
+     - boothenc's B inputs present 26.8 fF (B2IM1), 41.8 fF (B2I1) and
+       48.2 fF (B2I) at typ_1p20V_25C, about ten to seventeen times the
+       2.9 fF of the kit's inv_1, because each input drives the output node
+       of a pass-transistor XOR through its pass devices. An odd B bit
+       feeds two encoders, so its register bit drives close to 100 fF
+       before any wiring. Found by the characteriser's first run.
+     - Open: the input load is one of the figures that the encoder's redesign
+       weighs (issue 8), and the register's drive is sized for it at step 5.
+     - signoff arcs (pin capacitance, charge over swing, within a factor of
+       1.35); the capacitance table of boothenc's datasheet
+   * - DR-18
+     - low
+     - The characteriser ran with ngspice's default truncation tolerance at
+       first, and its output transitions at 1 fF came out 2.5 ps (about 9 %)
+       above signoff's own simulation, which failed three slew items of
+       signoff arcs.
+     - The decks use ``trtol=0.15`` with ``method=gear`` and
+       ``reltol=1e-3``, after which every item of signoff arcs passes.
+     - signoff arcs on every CI run

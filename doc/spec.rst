@@ -518,6 +518,86 @@ register clocked 200 ps after the macro and needing 20 ps of hold would show
 (180 ps) gives -40 ps.
 
 
+Characterisation
+================
+
+Every cell's Liberty comes from our own characteriser, char/char.tcl, run on
+the netlist that ``signoff extract`` writes (build/extracted/CELL.spice) with
+the kit's sg13_lv models at each corner of the locked limits file. signoff's
+arcs check simulates the same netlist again, so the tables must agree with it
+within 5 % or 2 ps.
+
+Each cell has a short description, cells/CELL/CELL.char, which gives its
+inputs, the Liberty function of each output and the kit cell that its
+datasheet compares it with. The arcs follow from the functions. For every
+output and input we find each side state (the values of the other inputs) in
+which a change of the input changes the output, and group the states by the
+sense of the change. A pin pair with both senses, such as B2I to X, gets one
+timing group for each sense with the ``when`` that selects it (``!B2IM1`` and
+``B2IM1``), as the kit writes its XOR. A pin pair with one sense gets no
+``when``. Each table entry is that of the slowest side state which the group
+allows, at that grid point, and the transition is the one of the same state.
+A group with several side states is followed by a second group for its
+fastest state, whose ``when`` names that state in full, so that OpenSTA takes
+the early arrival for hold (R2-1). The fastest state is the one with the
+least sum of rise and fall delay at 96.6 ps and 23.4 fF.
+
+The characteriser runs one ngspice deck for each input and side state. The
+deck loops over the whole grid in its ``.control`` section, and measures
+every output that switches on both edges of the input, so the model files are
+loaded once per deck. Each deck runs in its own folder with one thread, and
+the decks share a pool of workers whose size is a count (``JOBS`` for make,
+all cores by default). A deck that fails, a log with an ngspice error, a
+measure that did not complete or an output that has not settled within 2 % of
+its rail at the end of its window stops the run with the deck's path.
+
+.. list-table:: Characterisation conditions
+   :header-rows: 1
+   :widths: 30 70
+
+   * - item
+     - value
+   * - input transition (index_1)
+     - 18.6, 96.6, 174, 329.4 and 640.8 ps, 20 % to 80 %. These are the
+       kit's own index points up to 640.8 ps, which is also max_transition.
+   * - output load (index_2)
+     - 1, 23.4, 64.8, 108 and 180 fF, again the kit's points, with
+       max_capacitance 180 fF. Every output of the cell carries the load.
+   * - input waveform
+     - a straight ramp from rail to rail, lasting the transition over 0.6
+   * - delay and transition
+     - input 50 % to output 50 %, output 20 % to 80 %
+   * - internal energy
+     - the energy from VDD over the edge's window, less leakage and less
+       C V\ :sup:`2` for each output that rises, shared evenly by the
+       outputs that switch on that edge. A table entry is the mean over the
+       side states in which the output switches.
+   * - input capacitance
+     - the charge into the pin over its swing, at 96.6 ps and 1 fF, the mean
+       over the pin's side states, with the least and greatest as the range
+   * - leakage
+     - VDD times the supply current at DC, for every input state
+   * - ngspice options
+     - ``method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``. With the default
+       truncation tolerance the output transitions at 1 fF were 2.5 ps above
+       signoff's own simulation (DR-18).
+
+The Liberty files are lib/fused_booth_slice_typ_1p20V_25C.lib and
+lib/fused_booth_slice_slow_1p08V_125C.lib, with the kit's units and header.
+char/specify.tcl writes each cell's Verilog specify block from the typical
+Liberty, at the bench conditions of 40 ps and 5 fF, and char/datasheet.tcl
+writes its datasheet, doc/cells/CELL.rst, from both Liberty files, the LEF
+and the kit's Liberty. ``make`` refreshes all of these, and CI rebuilds them
+from the sources on every run, where signoff's rebuilt check compares them
+with the committed copies.
+
+tests/tcl/char.test checks the characteriser against hand calculations on a
+1 kohm resistor into 108 fF: the table gives 75.3 ps for 0.693 RC (74.8 ps)
+and 149.4 ps for the transition, ln 4 times RC (149.7 ps), and the input
+capacitance at 1 fF reads 1.000 fF. A garbled or failed measure, a missing
+log, a failed simulation and an unsettled output each stop the run.
+
+
 Specification limits
 ====================
 

@@ -157,4 +157,18 @@ test kit-one-cell {one kit cell, read alone and from the whole file} -body {
         [expr {[string trim $text] eq "timing () \{"}]
 } -result {1 14.5152 6 1}
 
+# The kit delay that boothenc's datasheet sets against its own, worked by
+# hand from the corner values of xor2_1's A-to-X table (when !B): at 40 ps
+# the slew fraction is 0.0214 / 0.078 = 0.27436, at 5 fF the load fraction
+# 0.004 / 0.0224 = 0.17857. Rows: 0.0718354 + 0.17857 * 0.1338046 = 0.0957291
+# and 0.108702 + 0.17857 * 0.133127 = 0.1324747, so 0.0957291 + 0.27436 *
+# 0.0367456 = 0.105811 ns.
+test kit-hand {xor2_1 A to X rise at 40 ps and 5 fF against the hand calculation} -body {
+    set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
+        sg13g2_stdcell_typ_1p20V_25C.lib]
+    set cell [fbs::libread::cell [fbs::libread::read_file $path sg13g2_xor2_1] sg13g2_xor2_1]
+    set group [lindex [fbs::libread::timing [fbs::libread::pin $cell X]] 0]
+    format %.5f [fbs::libread::lookup [fbs::libread::table $group cell_rise] 0.040 0.005]
+} -result 0.10581
+
 cleanupTests

@@ -11,8 +11,9 @@ doc/spec.rst and the design review is doc/design_review.rst.
 
 | command | what it does |
 |---|---|
-| `make` | draws every cell into build/gds (GDS and LEF from Magic) and refreshes the committed LEF views in lef/ |
-| `make test` | draws the cells, runs the Tcl unit tests and the Icarus testbenches, then runs `signoff run signoff/fused_booth_slice.toml`, prints signoff/pending and fails on SIGNOFF FAIL or SIGNOFF ERROR |
+| `make` | draws every cell into build/gds (GDS and LEF from Magic), characterises the cells, and refreshes the committed views: LEF in lef/, Liberty in lib/, the specify blocks of cells/CELL/CELL.v and the datasheets in doc/cells/ |
+| `make test` | draws and characterises the cells into build/, runs the Tcl unit tests and the Icarus testbenches, then runs `signoff run signoff/fused_booth_slice.toml`, prints signoff/pending and fails on SIGNOFF FAIL or SIGNOFF ERROR |
+| `make JOBS=2 ...` | the number of ngspice runs at once (all cores by default) |
 
 `make test` passes on SIGNOFF PASS or SIGNOFF OPEN. Only a last line of
 SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that every
@@ -27,7 +28,8 @@ sign-off: it runs the PDK's KLayout DRC deck, Magic extraction with Netgen
 LVS, the abutment and LEF checks, the specification benches in ngspice and the
 planted faults. It is a required tool and is not part of this repository.
 
-Besides it the flow uses Magic 8.3, ngspice 45, KLayout, Icarus Verilog 13,
+Besides it the flow uses Magic 8.3, ngspice 45 (for the characteriser,
+char/char.tcl), KLayout, Icarus Verilog 13,
 tclsh 8.6 with tcltest, GNU make and the IHP SG13G2 PDK under
 `$PDK_ROOT`. `.ci/run` installs what Debian's packages provide (make and tcl,
 which brings tclsh and tcltest) and checks that the EDA tools and the PDK are
@@ -39,8 +41,11 @@ the chip image provides them.
 | path | contents |
 |---|---|
 | tech/ | the drawing template (template.tcl), the device-row generator and router (rows.tcl), draw.sh |
-| cells/CELL/ | the layout script, the schematic, the Verilog model |
+| cells/CELL/ | the layout script, the schematic, the Verilog model and the characterisation description (CELL.char) |
 | lef/ | LEF views written by Magic, refreshed by `make` |
+| char/ | the characteriser, the Liberty reader and the generators of specify blocks and datasheets |
+| lib/ | Liberty at typ_1p20V_25C and slow_1p08V_125C, written by char/char.tcl and refreshed by `make` |
+| doc/cells/ | datasheets written by char/datasheet.tcl |
 | benches/ | ngspice decks behind the specification rows, their generators and post-processing |
 | verify/ | the Tcl reference of the Booth equations and the Icarus testbenches |
 | signoff/ | the signoff configuration, the locked limits copy and the pending list |
