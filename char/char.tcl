@@ -75,19 +75,6 @@ proc fbs::char::ports {netlist cell} {
     return $ports
 }
 
-proc fbs::char::lef_width {path} {
-    if {![file readable $path]} {
-        error "no LEF $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    if {![regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} $text -> width height]} {
-        error "$path: no SIZE"
-    }
-    return [list $width $height]
-}
-
 proc fbs::char::write_file {path text} {
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -418,7 +405,7 @@ proc fbs::char::main {arguments} {
         set library {}
         foreach cell $cells {
             set figures [collect $cell [dict get $descriptions $cell] $corner $work]
-            dict set figures size [lef_width [file join [dict get $options -lef] $cell.lef]]
+            dict set figures size [fbs::describe::lef_size [file join [dict get $options -lef] $cell.lef] $cell]
             lappend library $figures
         }
         set path [file join [dict get $options -out] fused_booth_slice_[dict get $corner name].lib]

@@ -2,6 +2,7 @@
 # Cell datasheet in reStructuredText, from the committed Liberty and LEF views
 
 source [file join [file dirname [file normalize [info script]]] libread.tcl]
+source [file join [file dirname [file normalize [info script]]] describe.tcl]
 
 namespace eval fbs::datasheet {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -20,63 +21,13 @@ namespace eval fbs::datasheet {
 # Inputs
 
 proc fbs::datasheet::read_description {path cellName} {
-    if {![file exists $path]} {
-        error "$path: no such cell description"
-    }
-    set channel [open $path r]
-    set kept {}
-    foreach line [split [read $channel] \n] {
-        if {[string index [string trimleft $line] 0] eq "#"} {
-            continue
-        }
-        lappend kept $line
-    }
-    close $channel
-    set description [join $kept \n]
-    if {[catch {dict size $description}]} {
-        error "$path: not a Tcl dict"
-    }
-    foreach key {cell about inputs outputs compare} {
-        if {![dict exists $description $key]} {
-            error "$path: no $key"
-        }
-    }
+    set description [fbs::describe::read_file $path]
     if {[dict get $description cell] ne $cellName} {
         error "$path: describes cell [dict get $description cell], not $cellName"
-    }
-    set compare [dict get $description compare]
-    if {[catch {dict size $compare}] || ![dict exists $compare kit] || ![dict exists $compare arcs]} {
-        error "$path: compare needs kit and arcs"
-    }
-    foreach arc [dict get $compare arcs] {
-        if {[llength $arc] != 4} {
-            error "$path: compare arc \"$arc\" is not {input output kit_input kit_output}"
-        }
     }
     return $description
 }
 
-proc fbs::datasheet::read_size {path cellName} {
-    if {![file exists $path]} {
-        error "$path: no such LEF file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set macro [string first "MACRO $cellName\n" $text]
-    if {$macro < 0} {
-        error "$path: no MACRO $cellName"
-    }
-    if {![regexp -start $macro {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]} {
-        error "$path: no SIZE line in MACRO $cellName"
-    }
-    foreach value [list $width $height] {
-        if {![string is double -strict $value] || $value <= 0} {
-            error "$path: SIZE $width BY $height is not a size"
-        }
-    }
-    list $width $height
-}
 
 # The Liberty's nominal point must be the corner's, which catches the two
 # files given the wrong way round.
@@ -440,7 +391,7 @@ proc fbs::datasheet::write {cellName outPath typPath slowPath args} {
     }
 
     set description [read_description [dict get $options -char] $cellName]
-    set size [read_size [dict get $options -lef] $cellName]
+    set size [fbs::describe::lef_size [dict get $options -lef] $cellName]
     set kitName [dict get $description compare kit]
 
     set libraries {}

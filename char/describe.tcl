@@ -6,7 +6,7 @@ namespace eval fbs::describe {}
 # with # are comments.
 proc fbs::describe::read_file {path} {
     if {![file readable $path]} {
-        error "no cell description $path"
+        error "$path: no such cell description"
     }
     set channel [open $path]
     set lines {}
@@ -24,6 +24,15 @@ proc fbs::describe::read_file {path} {
             error "$path: no $key"
         }
     }
+    set compare [dict get $text compare]
+    if {[catch {dict size $compare}] || ![dict exists $compare kit] || ![dict exists $compare arcs]} {
+        error "$path: compare needs kit and arcs"
+    }
+    foreach arc [dict get $compare arcs] {
+        if {[llength $arc] != 4} {
+            error "$path: compare arc \"$arc\" is not {input output kit_input kit_output}"
+        }
+    }
     if {[dict size [dict get $text outputs]] > 0 && [llength [dict get $text inputs]] == 0} {
         error "$path: outputs without inputs"
     }
@@ -33,6 +42,29 @@ proc fbs::describe::read_file {path} {
         }
     }
     return $text
+}
+
+# Width and height of a cell's LEF macro
+proc fbs::describe::lef_size {path cell} {
+    if {![file exists $path]} {
+        error "$path: no such LEF file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set macro [string first "MACRO $cell\n" $text]
+    if {$macro < 0} {
+        error "$path: no MACRO $cell"
+    }
+    if {![regexp -start $macro {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} $text -> width height]} {
+        error "$path: no SIZE line in MACRO $cell"
+    }
+    foreach value [list $width $height] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "$path: SIZE $width BY $height is not a size"
+        }
+    }
+    list $width $height
 }
 
 # Liberty function (! & | ^ and parentheses) of the named pins at 0/1 values

@@ -57,7 +57,7 @@ test events-1 {one run for each input and side state, with every output that swi
 # descriptions
 test describe-1 {a missing description fails} -body {
     fbs::describe::read_file [file join [scratch describe] nokit.char]
-} -returnCodes error -match glob -result {no cell description*}
+} -returnCodes error -match glob -result {*no such cell description}
 test describe-2 {an odd word count fails} -body {
     fbs::describe::read_file [write [file join [scratch describe] odd.char] "cell x about"]
 } -returnCodes error -match glob -result {*not a key and value list}
