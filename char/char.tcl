@@ -1,8 +1,4 @@
-# Characteriser of fused_booth_slice cells: ngspice on extracted netlists, Liberty out
-#
-# tclsh char/char.tcl ?-jobs N? ?-work DIR? ?-out DIR? ?-corners NAMES? CELL...
-# Other options: -lef DIR, -netlists DIR, -cells DIR and -limits FILE;
-# -simulate 0 writes the Liberty again from the logs of the last run.
+# Characteriser of fused_booth_slice cells
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -96,7 +92,7 @@ proc fbs::char::plan {cell description corner netlist work} {
         file mkdir $run
         fbs::run::spiceinit $run
         write_file [file join $run event.sp] \
-            [fbs::decks::event $cell $ports $corner $netlist $event $slews $loads]
+            [fbs::decks::event $cell $ports $corner $netlist [dict get $description inputs] $event $slews $loads]
         lappend decks [file join $run event.sp]
         incr index
     }
@@ -105,7 +101,7 @@ proc fbs::char::plan {cell description corner netlist work} {
         file mkdir $run
         fbs::run::spiceinit $run
         write_file [file join $run leakage.sp] \
-            [fbs::decks::leakage $cell $ports $corner $netlist [dict get $description inputs]]
+            [fbs::decks::leakage $cell $ports $corner $netlist $description]
         lappend decks [file join $run leakage.sp]
     }
     return $decks
@@ -146,13 +142,14 @@ proc fbs::char::collect {cell description corner work} {
     if {[llength $inputs] > 0} {
         set log [file join $folder leakage leakage.log]
         set results [fbs::run::results $log 1]
-        set states [expr {1 << [llength $inputs]}]
-        if {[dict size $results] != $states} {
-            error "$log: [dict size $results] leakage states of $states"
+        set states [fbs::describe::states $description]
+        if {[dict size $results] != [llength $states]} {
+            error "$log: [dict size $results] leakage states of [llength $states]"
         }
         set leakage {}
-        dict for {code values} $results {
-            dict set leakage $code [expr {abs([dict get $values i]) * $vdd * 1e12}]
+        foreach state $states index [lsort -integer [dict keys $results]] {
+            set when [join [lmap pin $inputs value [lindex $state 1] {expr {$value ? $pin : "!$pin"}}] &]
+            lappend leakage $when [expr {abs([dict get $results $index i]) * $vdd * 1e12}]
         }
         dict set figures leakage $leakage
     } else {
@@ -195,6 +192,9 @@ proc fbs::char::edge_figures {event values vdd load times log} {
         }
         dict set figures $edge [dict create outputs $per_output \
             input [expr {abs([dict get $values c_$edge]) / $vdd}]]
+        if {[dict exists $values k_$edge]} {
+            dict set figures $edge complement [expr {abs([dict get $values k_$edge]) / $vdd}]
+        }
     }
     return $figures
 }
@@ -232,10 +232,10 @@ proc fbs::char::tables {description measured} {
         if {[llength [dict get $group sides]] < 2} continue
         set fastest ""
         foreach side [dict get $group sides] {
-            set index [event_index $description [dict get $group pin] $side]
+            set index [event_index $description [dict get $group run_pin] $side]
             set sum 0.0
             foreach way {rise fall} {
-                set edge [edge_of [dict get $group sense] $way]
+                set edge [edge_of [dict get $group run_sense] $way]
                 set sum [expr {$sum + [dict get $measured $index $rank_point $edge outputs [dict get $group output] delay]}]
             }
             if {$fastest eq "" || $sum < $best} {
@@ -262,8 +262,8 @@ proc fbs::char::fill {description measured group} {
             for {set column 0} {$column < [llength $loads]} {incr column} {
                 set worst ""
                 foreach side [dict get $group sides] {
-                    set index [event_index $description [dict get $group pin] $side]
-                    set edge [edge_of [dict get $group sense] $way]
+                    set index [event_index $description [dict get $group run_pin] $side]
+                    set edge [edge_of [dict get $group run_sense] $way]
                     set figure [dict get $measured $index [list $row $column] $edge outputs $output]
                     if {$worst eq "" || [dict get $figure delay] > [dict get $worst delay]} {
                         set worst $figure
@@ -289,6 +289,9 @@ proc fbs::char::power_tables {description measured} {
     set result {}
     set pairs {}
     foreach group [fbs::describe::timing_groups $description] {
+        # the second pin of a pair switches in the first pin's runs, whose
+        # energy its own arc would count twice
+        if {[dict get $group pin] ne [dict get $group run_pin]} continue
         dict lappend pairs [list [dict get $group output] [dict get $group pin]] $group
     }
     dict for {pair groups} $pairs {
@@ -324,14 +327,23 @@ proc fbs::char::power_tables {description measured} {
 # the pin: mean, least and greatest, in pF
 proc fbs::char::capacitances {description measured vdd point} {
     set result {}
+    set first {}
+    dict for {one two} [fbs::describe::pairs $description] {
+        dict set first $two $one
+    }
     foreach pin [dict get $description inputs] {
         set rise {}
         set fall {}
         set index 0
         foreach event [fbs::describe::events $description] {
+            set figure [dict get $measured $index $point]
             if {[dict get $event pin] eq $pin} {
-                lappend rise [expr {[dict get $measured $index $point a input] * 1e12}]
-                lappend fall [expr {[dict get $measured $index $point b input] * 1e12}]
+                lappend rise [expr {[dict get $figure a input] * 1e12}]
+                lappend fall [expr {[dict get $figure b input] * 1e12}]
+            } elseif {[dict exists $first $pin] && [dict get $event pin] eq [dict get $first $pin]} {
+                # the second pin falls on the first pin's rising edge
+                lappend rise [expr {[dict get $figure b complement] * 1e12}]
+                lappend fall [expr {[dict get $figure a complement] * 1e12}]
             }
             incr index
         }
@@ -367,7 +379,8 @@ proc fbs::char::main {arguments} {
         }
     }
     if {[llength $cells] == 0} {
-        error "usage: char.tcl ?-jobs N? ?-work DIR? ?-out DIR? ?-corners NAMES? CELL..."
+        error "usage: char.tcl ?-jobs N? ?-work DIR? ?-out DIR? ?-corners NAMES? ?-lef DIR?\
+            ?-netlists DIR? ?-cells DIR? ?-limits FILE? ?-simulate 0|1? CELL..."
     }
     set jobs [dict get $options -jobs]
     if {$jobs == 0} {
@@ -388,6 +401,7 @@ proc fbs::char::main {arguments} {
 
     # one pool for every deck of every corner
     set work [file normalize [dict get $options -work]]
+    # -simulate 0 writes the Liberty again from the logs of the last run
     if {[dict get $options -simulate]} {
         set decks {}
         foreach corner $corners {

@@ -32,14 +32,15 @@ proc fbs::decks::schedule {slew load vdd} {
     set ramp [expr {$slew / 0.6}]
     set window [expr {(1.2 + $ramp + 15.0 * $load) * ($vdd < 1.15 ? 1.5 : 1.0)}]
     set t1 0.2
-    set t2 [expr {$t1 + $ramp + $window}]
-    set end [expr {$t2 + $ramp + $window}]
+    set t2 [format %.6g [expr {$t1 + $ramp + $window}]]
+    set end [format %.6g [expr {$t2 + $ramp + $window}]]
+    set ramp [format %.6g $ramp]
     return [dict create ramp $ramp t1 $t1 t2 $t2 end $end]
 }
 
 # One deck for one input and side state, looping over the grid. Every output
 # that switches is measured on both edges, with the same load on all outputs.
-proc fbs::decks::event {cell ports corner netlist event slews loads} {
+proc fbs::decks::event {cell ports corner netlist inputs event slews loads} {
     set vdd [dict get $corner vdd]
     set half [expr {$vdd / 2.0}]
     set low [expr {0.2 * $vdd}]
@@ -49,13 +50,20 @@ proc fbs::decks::event {cell ports corner netlist event slews loads} {
     set lines [list [header "$cell $pin [dict get $event side]" $corner $netlist] \
         [instance $cell $ports $vdd]]
 
-    dict for {side value} [dict get $event side] {
-        lappend lines "v[string tolower $side] [string tolower $side] 0 [expr {$value ? $vdd : 0}]"
+    set complement ""
+    if {[dict exists $event complement]} {
+        set complement [dict get $event complement]
     }
-    lappend lines ".param t1=0.2n t2=2n ramp=0.1n cl=1f"
-    lappend lines "vin $node 0 pwl(0 0 't1' 0 't1+ramp' $vdd 't2' $vdd 't2+ramp' 0)"
+    foreach input $inputs value [dict get $event values] {
+        if {$input eq $pin || $input eq $complement} continue
+        lappend lines "v[string tolower $input] [string tolower $input] 0 [expr {$value ? $vdd : 0}]"
+    }
+    lappend lines "vin $node 0 pwl(0 0 1 0)"
+    if {$complement ne ""} {
+        lappend lines "vinc [string tolower $complement] 0 pwl(0 $vdd 1 $vdd)"
+    }
     foreach output [output_nodes $ports $event] {
-        lappend lines "cl_$output $output 0 'cl'"
+        lappend lines "cl_$output $output 0 1f"
     }
 
     lappend lines .control
@@ -65,9 +73,16 @@ proc fbs::decks::event {cell ports corner netlist event slews loads} {
         foreach load $loads {
             set times [schedule $slew $load $vdd]
             dict with times {}
+            set rise [list 0 0 ${t1}n 0 [expr {$t1 + $ramp}]n $vdd ${t2}n $vdd [expr {$t2 + $ramp}]n 0]
+            lappend lines "alter @vin\[pwl\] = \[ $rise \]"
+            if {$complement ne ""} {
+                set fall [list 0 $vdd ${t1}n $vdd [expr {$t1 + $ramp}]n 0 ${t2}n 0 [expr {$t2 + $ramp}]n $vdd]
+                lappend lines "alter @vinc\[pwl\] = \[ $fall \]"
+            }
+            foreach output [output_nodes $ports $event] {
+                lappend lines "alter cl_$output = ${load}p"
+            }
             lappend lines \
-                "alterparam t1=${t1}n" "alterparam t2=${t2}n" \
-                "alterparam ramp=${ramp}n" "alterparam cl=${load}p" reset \
                 "tran [format %.4g [expr {min(0.01, $ramp / 20.0)}]]n [expr {$end + 0.05}]n 0 10p"
 
             set names {}
@@ -77,6 +92,10 @@ proc fbs::decks::event {cell ports corner netlist event slews loads} {
                     "meas tran i_$edge find i(vvdd) at=${start}n" \
                     "meas tran c_$edge integ i(vin) from=${start}n to=${stop}n"
                 lappend names q_$edge i_$edge c_$edge
+                if {$complement ne ""} {
+                    lappend lines "meas tran k_$edge integ i(vinc) from=${start}n to=${stop}n"
+                    lappend names k_$edge
+                }
                 foreach {output way} [dict get $event outputs] {
                     set out [string tolower $output]
                     if {$edge eq "b"} { set way [expr {$way eq "rise" ? "fall" : "rise"}] }
@@ -108,21 +127,22 @@ proc fbs::decks::output_nodes {ports event} {
     return $nodes
 }
 
-# Static supply current at every input state
-proc fbs::decks::leakage {cell ports corner netlist inputs} {
+# Static supply current at every legal input state
+proc fbs::decks::leakage {cell ports corner netlist description} {
     set vdd [dict get $corner vdd]
+    set inputs [dict get $description inputs]
     set lines [list [header "$cell leakage" $corner $netlist] [instance $cell $ports $vdd]]
     foreach input $inputs {
         lappend lines "v[string tolower $input] [string tolower $input] 0 0"
     }
     lappend lines .control
-    set count [llength $inputs]
-    for {set code 0} {$code < (1 << $count)} {incr code} {
-        set values [fbs::describe::bits $code $count]
-        foreach input $inputs value $values {
+    set index 0
+    foreach state [fbs::describe::states $description] {
+        foreach input $inputs value [lindex $state 1] {
             lappend lines "alter v[string tolower $input] dc=[expr {$value ? $vdd : 0}]"
         }
-        lappend lines op "let ileak = i(vvdd)" "echo \"FBS $code i=\$&ileak\""
+        lappend lines op "let ileak = i(vvdd)" "echo \"FBS $index i=\$&ileak\""
+        incr index
     }
     lappend lines quit .endc .end
     return [join $lines \n]\n

@@ -33,6 +33,18 @@ proc fbs::describe::read_file {path} {
             error "$path: compare arc \"$arc\" is not {input output kit_input kit_output}"
         }
     }
+    dict for {first second} [pairs $text] {
+        foreach pin [list $first $second] {
+            if {$pin ni [dict get $text inputs]} {
+                error "$path: pair $first $second names $pin, which is no input"
+            }
+        }
+    }
+    if {[dict exists $text legal] && [catch {
+        evaluate [dict get $text legal] [dict get $text inputs] [lrepeat [llength [dict get $text inputs]] 0]
+    } message]} {
+        error "$path: legal: $message"
+    }
     if {[dict size [dict get $text outputs]] > 0 && [llength [dict get $text inputs]] == 0} {
         error "$path: outputs without inputs"
     }
@@ -93,27 +105,87 @@ proc fbs::describe::evaluate {function pins values} {
     return [expr {$value ? 1 : 0}]
 }
 
-# Every (output, input, sense, side state) where toggling the input toggles
-# the output. A side state is a dict of the other inputs' values.
+# Complementary input pairs, first pin to second: the second pin always
+# holds the opposite value and switches with the first
+proc fbs::describe::pairs {description} {
+    if {[dict exists $description pairs]} {
+        return [dict get $description pairs]
+    }
+    return {}
+}
+
+# The inputs that are set freely: all but the second pin of each pair
+proc fbs::describe::independent {description} {
+    set seconds [dict values [pairs $description]]
+    return [lmap pin [dict get $description inputs] {
+        expr {$pin in $seconds ? [continue] : $pin}
+    }]
+}
+
+# Values of all inputs, in their order, from those of the free ones
+proc fbs::describe::full {description assignment} {
+    set complement {}
+    dict for {first second} [pairs $description] {
+        dict set complement $second $first
+    }
+    return [lmap pin [dict get $description inputs] {
+        if {[dict exists $assignment $pin]} {
+            dict get $assignment $pin
+        } else {
+            expr {1 - [dict get $assignment [dict get $complement $pin]]}
+        }
+    }]
+}
+
+proc fbs::describe::legal {description values} {
+    if {![dict exists $description legal]} {
+        return 1
+    }
+    return [evaluate [dict get $description legal] [dict get $description inputs] $values]
+}
+
+# Every legal input state as {assignment of the free pins} {all values}
+proc fbs::describe::states {description} {
+    set free [independent $description]
+    set result {}
+    for {set code 0} {$code < (1 << [llength $free])} {incr code} {
+        set assignment {}
+        foreach pin $free value [bits $code [llength $free]] {
+            dict set assignment $pin $value
+        }
+        set values [full $description $assignment]
+        if {[legal $description $values]} {
+            lappend result [list $assignment $values]
+        }
+    }
+    return $result
+}
+
+# Every (output, input, sense, side state, run pin, run sense) where toggling
+# the input toggles the output, both states legal. A side state is a dict of
+# the other free inputs. The second pin of a pair is measured in the runs of
+# the first, with the opposite sense.
 proc fbs::describe::sensitised {description} {
     set inputs [dict get $description inputs]
-    set count [llength $inputs]
+    set pairs [pairs $description]
     set found {}
     dict for {output function} [dict get $description outputs] {
-        foreach pin $inputs {
-            set position [lsearch -exact $inputs $pin]
-            for {set code 0} {$code < (1 << $count)} {incr code} {
-                if {($code >> ($count - 1 - $position)) & 1} continue
-                set low [bits $code $count]
-                set high [lreplace $low $position $position 1]
+        foreach pin [independent $description] {
+            foreach state [states $description] {
+                lassign $state assignment low
+                if {[dict get $assignment $pin]} continue
+                set high [full $description [dict replace $assignment $pin 1]]
+                if {![legal $description $high]} continue
                 set before [evaluate $function $inputs $low]
                 set after [evaluate $function $inputs $high]
                 if {$before == $after} continue
-                set side {}
-                foreach other $inputs value $low {
-                    if {$other ne $pin} { dict set side $other $value }
+                set side [dict remove $assignment $pin]
+                set sense [expr {$after ? "positive_unate" : "negative_unate"}]
+                lappend found [list $output $pin $sense $side $pin $sense]
+                if {[dict exists $pairs $pin]} {
+                    set other [expr {$after ? "negative_unate" : "positive_unate"}]
+                    lappend found [list $output [dict get $pairs $pin] $other $side $pin $sense]
                 }
-                lappend found [list $output $pin [expr {$after ? "positive_unate" : "negative_unate"}] $side]
             }
         }
     }
@@ -133,9 +205,11 @@ proc fbs::describe::bits {code count} {
 # because its sensitisation is implied.
 proc fbs::describe::timing_groups {description} {
     set groups {}
+    set runs {}
     foreach entry [sensitised $description] {
-        lassign $entry output pin sense side
+        lassign $entry output pin sense side run_pin run_sense
         dict lappend states [list $output $pin $sense] $side
+        dict set runs [list $output $pin $sense] [list $run_pin $run_sense]
     }
     if {![info exists states]} {
         return {}
@@ -147,7 +221,9 @@ proc fbs::describe::timing_groups {description} {
         if {[dict exists $states [list $output $pin $other]]} {
             set when [condition $sides]
         }
-        lappend groups [dict create output $output pin $pin sense $sense when $when sides $sides]
+        lassign [dict get $runs $key] run_pin run_sense
+        lappend groups [dict create output $output pin $pin sense $sense when $when sides $sides \
+            run_pin $run_pin run_sense $run_sense]
     }
     return $groups
 }
@@ -156,6 +232,9 @@ proc fbs::describe::timing_groups {description} {
 # dropped when the state set is closed under flipping it.
 proc fbs::describe::condition {sides} {
     set pins [dict keys [lindex $sides 0]]
+    if {[llength $pins] == 0} {
+        return ""
+    }
     set keep {}
     foreach pin $pins {
         set closed 1
@@ -196,20 +275,27 @@ proc fbs::describe::has_state {sides state} {
     return 0
 }
 
-# The transient runs: one per (input, side state) in which some output
-# switches, with the outputs that switch and their direction on the input's
-# rising edge.
+# The transient runs: one per free input and side state in which some
+# output switches, with the outputs that switch and their direction on the
+# input's rising edge
 proc fbs::describe::events {description} {
     set runs {}
     foreach entry [sensitised $description] {
-        lassign $entry output pin sense side
+        lassign $entry output pin sense side run_pin
+        if {$pin ne $run_pin} continue
         set key [list $pin $side]
         dict lappend runs $key $output [expr {$sense eq "positive_unate" ? "rise" : "fall"}]
     }
     set result {}
+    set pairs [pairs $description]
     dict for {key outputs} $runs {
         lassign $key pin side
-        lappend result [dict create pin $pin side $side outputs $outputs]
+        set event [dict create pin $pin side $side outputs $outputs]
+        if {[dict exists $pairs $pin]} {
+            dict set event complement [dict get $pairs $pin]
+        }
+        dict set event values [full $description [dict replace $side $pin 0]]
+        lappend result $event
     }
     return $result
 }

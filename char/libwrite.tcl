@@ -105,9 +105,7 @@ proc fbs::libwrite::cell {figures vdd slews loads} {
     } else {
         set values [dict values $leakage]
         lappend lines "    cell_leakage_power : [number [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]];"
-        dict for {code value} $leakage {
-            set state [fbs::describe::bits $code [llength $inputs]]
-            set when [join [lmap pin $inputs bit $state {expr {$bit ? $pin : "!$pin"}}] &]
+        foreach {when value} $leakage {
             lappend lines "    leakage_power () \{" "      value : [number $value];" \
                 "      when : \"$when\";" "    \}"
         }

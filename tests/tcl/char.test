@@ -54,6 +54,29 @@ test events-1 {one run for each input and side state, with every output that swi
     llength [fbs::describe::events $xor_cell]
 } 8
 
+# complementary pairs: S and SB switch together, and S = 1 needs A = 1, so
+# A never switches Y on its own
+set pair_cell {cell p about {} inputs {A B S SB} outputs {Y ((A&S)|(B&SB))}
+    pairs {S SB} legal {(S^SB)&(!S|A)} compare {kit none arcs {}}}
+test pairs-1 {the second pin of a pair gets the first pin's runs with the opposite sense} {
+    lmap group [fbs::describe::timing_groups $pair_cell] {
+        list [dict get $group pin] [dict get $group sense] [dict get $group when] \
+            [dict get $group run_pin] [dict get $group run_sense]
+    }
+} {{B positive_unate {} B positive_unate} {S positive_unate {} S positive_unate} {SB negative_unate {} S positive_unate}}
+test pairs-2 {runs toggle only free pins, between legal states} {
+    lmap event [fbs::describe::events $pair_cell] {
+        list [dict get $event pin] [dict get $event side] [dict get $event values]
+    }
+} {{B {A 0 S 0} {0 0 0 1}} {B {A 1 S 0} {1 0 0 1}} {S {A 1 B 0} {1 0 0 1}}}
+test pairs-3 {leakage states are the legal ones} {
+    lmap state [fbs::describe::states $pair_cell] {lindex $state 1}
+} {{0 0 0 1} {0 1 0 1} {1 0 0 1} {1 0 1 0} {1 1 0 1} {1 1 1 0}}
+test pairs-4 {a pair naming no input fails} -body {
+    fbs::describe::read_file [write [file join [scratch describe] pair.char] \
+        "cell p about {} inputs {A S} outputs {Y (A&S)} pairs {S nokit} compare {kit none arcs {}}"]
+} -returnCodes error -match glob -result {*pair S nokit names nokit, which is no input}
+
 # descriptions
 test describe-1 {a missing description fails} -body {
     fbs::describe::read_file [file join [scratch describe] nokit.char]
