@@ -166,6 +166,10 @@ proc fbs::describe::states {description} {
 # the other free inputs. The second pin of a pair is measured in the runs of
 # the first, with the opposite sense.
 proc fbs::describe::sensitised {description} {
+    variable memo
+    if {[info exists memo] && [dict exists $memo sensitised $description]} {
+        return [dict get $memo sensitised $description]
+    }
     set inputs [dict get $description inputs]
     set pairs [pairs $description]
     set found {}
@@ -189,6 +193,7 @@ proc fbs::describe::sensitised {description} {
             }
         }
     }
+    dict set memo sensitised $description $found
     return $found
 }
 
@@ -279,6 +284,10 @@ proc fbs::describe::has_state {sides state} {
 # output switches, with the outputs that switch and their direction on the
 # input's rising edge
 proc fbs::describe::events {description} {
+    variable memo
+    if {[info exists memo] && [dict exists $memo events $description]} {
+        return [dict get $memo events $description]
+    }
     set runs {}
     foreach entry [sensitised $description] {
         lassign $entry output pin sense side run_pin
@@ -297,5 +306,6 @@ proc fbs::describe::events {description} {
         dict set event values [full $description [dict replace $side $pin 0]]
         lappend result $event
     }
+    dict set memo events $description $result
     return $result
 }

@@ -361,3 +361,15 @@ fused-booth-slice architecture.
      - The decks use ``trtol=0.15`` with ``method=gear`` and
        ``reltol=1e-3``, after which every item of signoff arcs passes.
      - signoff arcs on every CI run
+   * - DR-19
+     - high
+     - The kit's sg13g2_decap_4 draws pSD 0.16 um past its left edge. With it
+       on boothenc's right, boothenc's pSD ended 0.245 um away, under pSD.b
+       (0.31 um). The flow fills rows with fill and decap cells and places
+       tie and antenna cells, so a block could fail the kit's DRC beside any
+       of our cells. signoff's abutment check sampled only three kit cells.
+     - pSD now stays 0.47 um inside the side edges (p-diffusion 0.65 um), and
+       ``library.abuts`` names the kit's fill_1, fill_2, fill_4, fill_8,
+       decap_4, decap_8, tiehi, tielo, antennanp, inv_1, nand2_1 and
+       dfrbpq_1. boothenc grew from 78 to 79 sites.
+     - signoff abutment with those cells in every flip, on every CI run

@@ -365,8 +365,8 @@ The template therefore becomes:
    * - p-diffusion
      - within y = 2.06 to 3.42 um
    * - side edges
-     - pSD at least 0.38 um inside the left and right cell edges, so
-       p-diffusion at least 0.56 um inside
+     - pSD at least 0.47 um inside the left and right cell edges, so
+       p-diffusion at least 0.65 um inside
    * - NMOS gates
      - at or below y = 1.46 um (0.30 um from pSD, pSD.j)
    * - n-diffusion
@@ -374,10 +374,14 @@ The template therefore becomes:
        reaches y = 0.18 um and an NMOS gate must stay 0.30 um from it (pSD.j);
        this leaves 0.90 um for an NMOS finger
 
-The band of a kit cell reaches 0.07 um into its neighbour, so our pSD stays at
-least 0.31 um from it (pSD.b). Two of our cells side by side are at least
-0.76 um apart in pSD. The cost is about 0.45 um of PMOS row at each side of a
-cell.
+The band of a kit cell reaches 0.07 um into its neighbour, and the kit's
+sg13g2_decap_4 draws pSD 0.16 um past its left edge, so our pSD stays 0.47 um
+inside our edges and at least 0.31 um from either (pSD.b). The first rule,
+0.38 um, was found too small with decap_4 beside boothenc, where the pSD gap
+was 0.245 um. Two of our cells side by side are at least 0.94 um apart in
+pSD. The cost is about 0.54 um of PMOS row at each side of a cell. signoff's
+abutment check places every cell beside the kit's fill, decap, tie and
+antenna cells and a few logic cells (``library.abuts``), in every flip.
 
 Taps are the one place where pSD reaches a side edge, and they do so at the
 rails, away from the band. The tap cell is 2 sites (0.96 um) wide and
@@ -806,8 +810,10 @@ XNOR, so the weak level of a pass-transistor output is restored. NEG takes a
 transmission gate held on by a tie pair, and NEGB an inverter. Stage 2 has
 four inverters, ZB as the NOR of the two XORs and Z as the NAND of the two
 XNORs. Stage 3 has six two-finger drivers. Every output therefore passes
-exactly three stages. The cell is 78 sites (37.44 um) wide and holds 54
-transistors, and `signoff run` extracts 74.2 fF of wiring from it.
+exactly three stages. The cell was 78 sites (37.44 um) wide when the
+figures below were made, and is 79 sites (37.92 um) since the pSD rule moved
+from 0.38 to 0.47 um inside the side edges. It holds 54 transistors, and
+`signoff run` extracted 74.2 fF of wiring from the 78-site drawing.
 
 benches/boothenc_load.sp (written by benches/boothenc_load.tcl) walks the
 three inputs through all 56 transitions of the eight encoder states, one state

@@ -14,7 +14,7 @@ namespace eval fbs {
     variable ndiff_top_max 1.38
     variable pdiff_bottom 2.06
     variable pgate_top_max 3.30
-    variable side_clear_p 0.56
+    variable side_clear_p 0.65
 
     # rules used while drawing
     variable gate_length 0.13
