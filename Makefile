@@ -65,7 +65,7 @@ benches/boothenc_load.sp: benches/boothenc_load.tcl benches/encoder_walk.tcl
 
 include verify/Makefile.inc
 
-test: cells views verify-tcl verify-boothenc signoff
+test: cells views verify-tcl verify-boothenc verify-ppdec_tg signoff
 
 # SIGNOFF OPEN passes while the pending list holds what is not met yet.
 signoff: cells views

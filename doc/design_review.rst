@@ -11,8 +11,9 @@ Their serious faults are DR-1 to DR-10, merged where two readers found the
 same one, and their three minor points follow as M-1 to M-3. A second review
 of the plan, also by reading, raised R2-1 and R2-2. DR-11 to DR-14 were found
 while drawing the first cells, from signoff's drc and abutment reports, and
-DR-15 and DR-16 from the encoder bench, and DR-17 and DR-18 from the
-characteriser's first runs. R3-1 to R3-9 come from a third
+DR-15 and DR-16 from the encoder bench, DR-17 and DR-18 from the
+characteriser's first runs, DR-19 from signoff's abutment check with more kit
+cells, and DR-20 and DR-21 from the first study of ppdec_tg. R3-1 to R3-9 come from a third
 review, of the specification's changes to the plan, by a reader who saw only
 the plan, the locked limits and the specification and who worked by reading and
 estimating. Steps are those of the order of work in the
@@ -373,3 +374,37 @@ fused-booth-slice architecture.
        decap_4, decap_8, tiehi, tielo, antennanp, inv_1, nand2_1 and
        dfrbpq_1. boothenc grew from 78 to 79 sites.
      - signoff abutment with those cells in every flip, on every CI run
+   * - DR-20
+     - high
+     - ppdec_tg cannot be drawn at 12 sites with every gate running through
+       both rows. Its 15 devices need 8 gate columns, and the NMOS and PMOS
+       chains of the transmission-gate XOR cross (NEGB's NMOS connects mb
+       and its PMOS m), so aligned columns force two diffusion breaks in
+       each row. An exhaustive search over the 8! column orders and every
+       device orientation, with the template's spacings (0.38 um contacted,
+       0.18 um uncontacted, 0.89 um a break, 0.65 um p-diffusion and 0.20 um
+       n-diffusion clearance to the side edges) and k split as below, gives
+       at least 6.48 um against the pitch's 5.76 um. The search was a short
+       script run once and is not kept. With separate NMOS and PMOS gate
+       orders the rows need 5.09 um and 5.48 um, but the
+       split gates then need their own poly contacts in the channel, one
+       row of them above the other, which leaves no Metal1 lane there.
+     - Open (issue 4): the layout must split some gate columns and route
+       the controls on the five Metal2 tracks that the six through-lines
+       leave free. Splitting k into an NMOS node and a PMOS node (the two
+       halves of the 2X path in parallel) removes two contacts and is
+       equivalent in function.
+     - the pitch_tg row of signoff spec, once drawn
+   * - DR-21
+     - medium
+     - ppdec_tg's A and AM inputs present 17.7 and 18.2 fF (typ_1p20V_25C,
+       schematic), because each drives the mux node, the 2X path and the
+       XOR through pass gates. With eight decoder inputs on an A line, each
+       A register output drives about 140 fF before wiring, where the kit's
+       mux2_1 input presents 2.8 fF. Found by the sizing bench
+       benches/ppdec_tg_sizing.sp, whose delays at 5 fF (A to PP 153.7 ps
+       against 232.6 ps for mux2_1 into xor2_1, typ_1p20V_25C) leave out
+       the driver of that load.
+     - Open: the register's output drive (step 5, R2-2) and the decoder
+       study (step 12) take this load.
+     - benches/ppdec_tg_sizing.sp (input capacitance, charge over swing)

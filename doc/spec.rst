@@ -437,6 +437,42 @@ in states 000 and 111. A full-swing XOR with NEG follows. ppdec_split has the
 function, pitch and pins of ppdec_tg, with the pass devices split as in
 section 3 of Rahnamaei (2021).
 
+ppdec_tg's schematic (cells/ppdec_tg/ppdec_tg.spice) has 15 devices. The mux
+node m is driven by the transmission gate of a[j] under X, by the two gates
+of a[j-1] under XB and Z in series, and by an NMOS under ZB to VSS. The XOR
+with NEG passes m under NEG or its inverse mb under NEGB to a node q, and an
+inverter drives PP from q. The widths were set with benches/ppdec_tg_sizing.sp
+on the schematic, against the kit's mux2_1 into xor2_1 on the same bench
+(40 ps and 60 ps ramps, 5 fF on PP).
+
+.. list-table:: ppdec_tg schematic against mux2_1 into xor2_1, slowest
+   rise or fall, ps (benches/ppdec_tg_sizing.sp)
+   :header-rows: 1
+
+   * - arc
+     - ppdec_tg, typ
+     - kit, typ
+     - ppdec_tg, slow
+     - kit, slow
+   * - A to PP
+     - 153.7
+     - 232.6
+     - 250.3
+     - 367.7
+   * - AM to PP (2X)
+     - 170.6
+     - 232.8
+     - 278.0
+     - 368.0
+   * - NEG to PP
+     - 95.4
+     - 104.9
+     - 152.8
+     - 166.6
+
+The A and AM inputs present about 18 fF each, since they drive the mux node
+through the pass gates (DR-21). The cell is not drawn yet (DR-20).
+
 boothenc
 --------
 
