@@ -131,6 +131,8 @@ proc fbs::encbench::analyse {rows vdd period start} {
     set skew_misses {}
     set glitches 0
     set unswitched {}
+    set slowest 0.0
+    set slowest_at ""
     for {set k 1} {$k < [llength $walk]} {incr k} {
         set from [lindex $walk [expr {$k - 1}]]
         set to [lindex $walk $k]
@@ -158,7 +160,12 @@ proc fbs::encbench::analyse {rows vdd period start} {
                     lappend unswitched [format "%s>%s %s" [state_name $from] [state_name $to] $out]
                     continue
                 }
-                dict set arrivals $out [expr {($t_out - $t_in) * 1e12}]
+                set arrival [expr {($t_out - $t_in) * 1e12}]
+                dict set arrivals $out $arrival
+                if {$arrival > $slowest} {
+                    set slowest $arrival
+                    set slowest_at [format "%s>%s %s" [state_name $from] [state_name $to] $out]
+                }
                 incr glitches [expr {$crossings - 1}]
             } else {
                 incr glitches $crossings
@@ -193,7 +200,7 @@ proc fbs::encbench::analyse {rows vdd period start} {
     }
     return [dict create worst_pct $worst_pct misses $misses report $report \
         worst_skew $worst_skew skew_misses $skew_misses glitches $glitches \
-        unswitched $unswitched]
+        unswitched $unswitched slowest $slowest slowest_at $slowest_at]
 }
 
 proc fbs::encbench::main {argv} {
@@ -215,12 +222,14 @@ proc fbs::encbench::main {argv} {
         puts "no switching within the state: $item"
     }
     puts "skew over 10 ps: [join [dict get $result skew_misses] { }]"
+    puts "slowest arrival: [dict get $result slowest_at]"
     puts [format "level_worst_pct = %.2f" [dict get $result worst_pct]]
     puts "level_misses = [llength [dict get $result misses]]"
     puts [format "neg_select_skew_ps = %.1f" [dict get $result worst_skew]]
     puts "skew_misses = [llength [dict get $result skew_misses]]"
     puts "glitches = [dict get $result glitches]"
     puts "unswitched = [llength [dict get $result unswitched]]"
+    puts [format "slowest_ps = %.1f" [dict get $result slowest]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

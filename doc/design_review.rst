@@ -234,8 +234,10 @@ fused-booth-slice architecture.
        measured input capacitance in step 3, which replaces the assumed
        design load (nine kit-inverter inputs and 60 um of Metal3, about
        45 fF), and the XOR stage is reworked then.
-     - encoder bench (figures in the specification, section Encoder bench);
-       pending rows project:boothenc:speed and the clock-to-PP rows
+     - encoder bench, whose slowest arrival is the figure encoder.slowest_ps
+       of rows encoder_slowest_typ and encoder_slowest_slow (372.5 and
+       609.3 ps on the 79-site drawing, both listed as misses); the
+       clock-to-PP rows
    * - DR-16
      - high
      - NEG arrives 144 ps (typical) and 239 ps (slow) apart from the selects
@@ -258,8 +260,9 @@ fused-booth-slice architecture.
        for its slowest output when it is redrawn, and its bench is then
        driven from the extracted dff4_sc with each B bit's real fan-out. The
        B loads are balanced like the A loads (specification, A register).
-     - steps 3 and 5; pending rows project:boothenc:speed and the
-       clock-to-PP rows
+     - steps 3 and 5; the budget is the rows encoder_slowest_typ and
+       encoder_slowest_slow of our configuration, both listed as misses,
+       and the clock-to-PP rows
    * - R3-2
      - high
      - Bit 0 never switches through the AM path (a[-1] = 0), which is gated

@@ -846,19 +846,19 @@ XNOR, so the weak level of a pass-transistor output is restored. NEG takes a
 transmission gate held on by a tie pair, and NEGB an inverter. Stage 2 has
 four inverters, ZB as the NOR of the two XORs and Z as the NAND of the two
 XNORs. Stage 3 has six two-finger drivers. Every output therefore passes
-exactly three stages. The cell was 78 sites (37.44 um) wide when the
-figures below were made, and is 79 sites (37.92 um) since the pSD rule moved
-from 0.38 to 0.47 um inside the side edges. It holds 54 transistors, and
-`signoff run` extracted 74.2 fF of wiring from the 78-site drawing.
+exactly three stages. The cell is 79 sites (37.92 um) wide since the pSD rule
+moved from 0.38 to 0.47 um inside the side edges. It holds 54 transistors, and
+`signoff run` extracted 74.2 fF of wiring from the earlier 78-site drawing.
 
 benches/boothenc_load.sp (written by benches/boothenc_load.tcl) walks the
 three inputs through all 56 transitions of the eight encoder states, one state
 a nanosecond, with the design load on every output. Its post-processing
 (benches/boothenc_load_post.tcl) reports every output's level at the end of
 each state and its arrival after each transition, from the input's 50 % point
-to the output's 50 % point. The run behind the figures below is
-`signoff run signoff/fused_booth_slice.toml` at commit 53b17cc, on Magic's
-extracted netlist, and its full output is kept in doc/reports/.
+to the output's 50 % point. The figures below come from
+`signoff sim signoff/fused_booth_slice.toml encoder --corner CORNER` on the
+79-site drawing of commit 5a4d9f2, on Magic's extracted netlist, and the full
+output of both corners is kept in doc/reports/.
 
 .. list-table:: boothenc under its design load
    :header-rows: 1
@@ -871,25 +871,28 @@ extracted netlist, and its full output is kept in doc/reports/.
      - 0.23
    * - NEG arrival, ps
      - 198 to 299
-     - 318 to 486
+     - 319 to 486
    * - NEGB arrival, ps
      - 263 to 341
-     - 428 to 546
+     - 428 to 547
    * - X arrival, ps
      - 214 to 301
      - 350 to 492
    * - XB arrival, ps
      - 255 to 280
-     - 408 to 451
+     - 408 to 452
    * - Z arrival, ps
-     - 235 to 372
-     - 369 to 608
+     - 236 to 373
+     - 370 to 609
    * - ZB arrival, ps
      - 214 to 307
-     - 344 to 492
+     - 345 to 493
    * - worst NEG against X, XB, Z or ZB, ps
-     - 143.5
-     - 238.7
+     - 143.9
+     - 239.4
+   * - slowest arrival (encoder.slowest_ps, Z after 001 to 000), ps
+     - 372.5
+     - 609.3
 
 Every output settles within 10 % of its rail at both corners, so DR-1 is met.
 DR-2 is not: NEG and the selects arrive more than 10 ps apart in all 20
@@ -900,9 +903,15 @@ back, 011 to 111), at both corners. These transitions are listed as misses of
 the glitch row in the pending list. NEG's own arrival moves by 100 ps with the
 other two inputs. Its stage-2 inverters are small and drive long Metal3 tracks
 beside the switching select tracks, which we take to be the cause, but that
-has not been simulated apart. The arrivals are also far
-over the 90 to 140 ps that the design review allowed the encoder, so the
-clock-to-PP rows cannot be met with this encoder (design review DR-15).
+has not been simulated apart. The arrivals are also far over the encoder's
+budget, so the clock-to-PP rows cannot be met with this encoder (design review
+DR-15).
+
+The bench's slowest arrival, over every output and transition, is the figure
+``encoder.slowest_ps``. Our own configuration bounds it with the encoder
+budget of R3-1, 150 ps at typ_1p20V_25C (row encoder_slowest_typ) and 250 ps
+at slow_1p08V_125C (row encoder_slowest_slow), and the post-processing prints
+the transition and output that set it.
 
 The post-processing is tested in tests/tcl/boothenc_load_post.test against
 waveforms whose crossings are known by construction: a 100 ps shift between

@@ -132,6 +132,36 @@ test post-1.7 {a glitch on a steady output is counted} -body {
     dict get [fbs::encbench::analyse $rows 1.2 600e-12 500e-12] glitches
 } -result 2
 
+# NEG and NEGB on one delay, X and XB on another, the rest at 100 ps
+proc two_delays {neg_delay x_delay} {
+    set neg [synthetic 1.2 $neg_delay]
+    set x [synthetic 1.2 $x_delay]
+    set merged {}
+    foreach row [synthetic 1.2 100e-12] neg_row $neg x_row $x {
+        foreach column {4 5} { lset row $column [lindex $neg_row $column] }
+        foreach column {6 7} { lset row $column [lindex $x_row $column] }
+        lappend merged $row
+    }
+    return $merged
+}
+
+test post-1.9 {the slowest arrival of an ideal encoder is its delay} -body {
+    format %.1f [dict get [fbs::encbench::analyse $ideal 1.2 600e-12 500e-12] slowest]
+} -result 100.0
+
+test post-1.10 {the slowest arrival is the larger of two, in either order} -body {
+    set result {}
+    foreach pair {{160e-12 140e-12} {140e-12 160e-12}} {
+        set r [fbs::encbench::analyse [two_delays {*}$pair] 1.2 600e-12 500e-12]
+        lappend result [format %.1f [dict get $r slowest]] [lindex [dict get $r slowest_at] 1]
+    }
+    set result
+} -result {160.0 NEG 160.0 X}
+
+test post-1.11 {a slowest arrival just past the typical budget is not rounded under it} -body {
+    format %.1f [dict get [fbs::encbench::analyse [synthetic 1.2 150.4e-12] 1.2 600e-12 500e-12] slowest]
+} -result 150.4
+
 test post-2.1 {a missing output file fails} -body {
     fbs::encbench::read_data [file join [temporaryDirectory] none.txt]
 } -returnCodes error -match glob -result {no simulation output at *}
