@@ -189,6 +189,64 @@ proc fbs::datasheet::worst_delays {cell input output slew} {
     list $rise $fall
 }
 
+# Delay of a chain of kit cells, each stage {cell input output}. Every stage
+# drives the next stage's input capacitance and the last one the sheet's
+# load. An edge leaves a stage at the latest arrival over the timing groups
+# and the input edges that their timing sense allows, with the transition of
+# that group, and the next stage sees that transition. Returns the rise and
+# fall arrivals at the chain's output.
+proc fbs::datasheet::chain_delays {cells stages slew} {
+    variable load
+    set arrival {rise 0.0 fall 0.0}
+    set transition [list rise $slew fall $slew]
+    set count [llength $stages]
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $stages $index] cellName input output
+        set cell [dict get $cells $cellName]
+        if {$index + 1 < $count} {
+            lassign [lindex $stages [expr {$index + 1}]] nextName nextInput
+            set stageLoad [fbs::libread::capacitance \
+                [fbs::libread::pin [dict get $cells $nextName] $nextInput]]
+        } else {
+            set stageLoad $load
+        }
+        set nextArrival {}
+        set nextTransition {}
+        foreach group [fbs::libread::timing [fbs::libread::pin $cell $output]] {
+            if {[fbs::libread::attribute $group related_pin] ne $input} {
+                continue
+            }
+            set sense [fbs::libread::attribute $group timing_sense non_unate]
+            foreach edge {rise fall} {
+                switch -- $sense {
+                    positive_unate { set from [list $edge] }
+                    negative_unate { set from [list [expr {$edge eq "rise" ? "fall" : "rise"}]] }
+                    non_unate { set from {rise fall} }
+                    default { error "[fbs::libread::where $group]: timing_sense $sense" }
+                }
+                foreach inputEdge $from {
+                    set inputSlew [dict get $transition $inputEdge]
+                    set time [expr {[dict get $arrival $inputEdge] + [fbs::libread::lookup \
+                        [fbs::libread::table $group cell_$edge] $inputSlew $stageLoad]}]
+                    if {![dict exists $nextArrival $edge] || $time > [dict get $nextArrival $edge]} {
+                        dict set nextArrival $edge $time
+                        if {$index + 1 < $count} {
+                            dict set nextTransition $edge [fbs::libread::lookup \
+                                [fbs::libread::table $group ${edge}_transition] $inputSlew $stageLoad]
+                        }
+                    }
+                }
+            }
+        }
+        if {![dict exists $nextArrival rise] || ![dict exists $nextArrival fall]} {
+            error "[fbs::libread::where $cell]: cell $cellName has no timing from $input to $output"
+        }
+        set arrival $nextArrival
+        set transition $nextTransition
+    }
+    list [dict get $arrival rise] [dict get $arrival fall]
+}
+
 # Document
 
 proc fbs::datasheet::render {cellName description size libraries kitLibraries sources} {
@@ -302,31 +360,73 @@ proc fbs::datasheet::render {cellName description size libraries kitLibraries so
 
     # comparison
     set arcs [dict get $compare arcs]
-    set kitTyp [fbs::libread::cell [dict get $kitLibraries typ_1p20V_25C] $kitName]
-    set kitWidth [expr {[fbs::libread::area $kitTyp] / $row_height}]
-    lappend lines {*}[section "Against $kitName"]
-    lappend lines {*}[table {Cell "Width (sites)" "Width (um)"} [list \
-        [list $cellName [sites $width] [Fixed $width 3]] \
-        [list $kitName [sites $kitWidth] [Fixed $kitWidth 3]]]]
-    lappend lines "" "The kit cell's width is its Liberty area over the [Fixed $row_height 2] um row height.\
-        $cellName is [Fixed [expr {$width / $kitWidth}] 2] times as wide as $kitName."
+    set kitNames $kitName
+    set kitWidth 0.0
+    set widthRows [list [list $cellName [sites $width] [Fixed $width 3]]]
+    foreach name $kitNames {
+        set kitCell [fbs::libread::cell [dict get $kitLibraries typ_1p20V_25C] $name]
+        set cellWidth [expr {[fbs::libread::area $kitCell] / $row_height}]
+        set kitWidth [expr {$kitWidth + $cellWidth}]
+        lappend widthRows [list $name [sites $cellWidth] [Fixed $cellWidth 3]]
+    }
+    if {[llength $kitNames] > 1} {
+        lappend widthRows [list "kit cells together" [sites $kitWidth] [Fixed $kitWidth 3]]
+        set against "[join [lrange $kitNames 0 end-1] {, }] and [lindex $kitNames end] together"
+        set title "Against [join $kitNames { into }]"
+    } else {
+        set against $kitNames
+        set title "Against $kitNames"
+    }
+    lappend lines {*}[section $title]
+    lappend lines {*}[table {Cell "Width (sites)" "Width (um)"} $widthRows]
+    set subject [expr {[llength $kitNames] > 1 ? "Each kit cell's width" : "The kit cell's width"}]
+    lappend lines "" "$subject is its Liberty area over the [Fixed $row_height 2] um row height.\
+        $cellName is [Fixed [expr {$width / $kitWidth}] 2] times as wide as $against."
+    set chained 0
+    foreach arc $arcs {
+        if {[llength [fbs::describe::stages $kitNames $arc]] > 1} {
+            set chained 1
+        }
+    }
     if {[llength $arcs] > 0} {
         lappend lines "" "Each delay below is the largest over the timing groups of its pin pair,\
             on our side as on the kit's."
+    }
+    if {$chained} {
+        lappend lines "Through a chain of kit cells, each cell drives the next one's input\
+            capacitance and passes on its output transition, and each timing group's\
+            sense decides which input edge gives which output edge."
     }
     foreach {corner voltage temperature slew} $corners {
         if {[llength $arcs] == 0} {
             break
         }
         set ours [fbs::libread::cell [dict get $libraries $corner] $cellName]
-        set kit [fbs::libread::cell [dict get $kitLibraries $corner] $kitName]
+        set kitCells {}
+        foreach name $kitNames {
+            dict set kitCells $name [fbs::libread::cell [dict get $kitLibraries $corner] $name]
+        }
         set rows {}
         foreach arc $arcs {
-            lassign $arc input output kitInput kitOutput
+            lassign $arc input output
+            set stages [fbs::describe::stages $kitNames $arc]
             set ourDelays [worst_delays $ours $input $output $slew]
-            set kitDelays [worst_delays $kit $kitInput $kitOutput $slew]
+            if {[llength $stages] == 1} {
+                lassign [lindex $stages 0] name kitInput kitOutput
+                set kitDelays [worst_delays [dict get $kitCells $name] $kitInput $kitOutput $slew]
+            } else {
+                set kitDelays [chain_delays $kitCells $stages $slew]
+            }
+            if {[llength $kitNames] == 1} {
+                set kitPath "$kitInput to $kitOutput"
+            } else {
+                set kitPath [join [lmap stage $stages {
+                    lassign $stage name kitInput kitOutput
+                    format "%s %s to %s" [string map {sg13g2_ ""} $name] $kitInput $kitOutput
+                }] ", "]
+            }
             foreach edge {Rise Fall} ourDelay $ourDelays kitDelay $kitDelays {
-                lappend rows [list "$input to $output" "$kitInput to $kitOutput" $edge \
+                lappend rows [list "$input to $output" $kitPath $edge \
                     [ps $ourDelay] [ps $kitDelay] [Fixed [expr {$ourDelay / $kitDelay}] 2]]
             }
         }
@@ -405,7 +505,7 @@ proc fbs::datasheet::write {cellName outPath typPath slowPath args} {
         dict set libraries $corner $library
         set kitPath [string map [list CORNER $corner] $kit]
         lappend kitFiles [file tail $kitPath]
-        set kitLibrary [fbs::libread::read_file $kitPath [list $kitName]]
+        set kitLibrary [fbs::libread::read_file $kitPath $kitName]
         check_units $kitLibrary
         check_corner $kitLibrary $corner $voltage $temperature
         dict set kitLibraries $corner $kitLibrary

@@ -28,9 +28,10 @@ proc fbs::describe::read_file {path} {
     if {[catch {dict size $compare}] || ![dict exists $compare kit] || ![dict exists $compare arcs]} {
         error "$path: compare needs kit and arcs"
     }
+    set kits [dict get $compare kit]
     foreach arc [dict get $compare arcs] {
-        if {[llength $arc] != 4} {
-            error "$path: compare arc \"$arc\" is not {input output kit_input kit_output}"
+        if {[catch {stages $kits $arc} message]} {
+            error "$path: $message"
         }
     }
     dict for {first second} [pairs $text] {
@@ -54,6 +55,32 @@ proc fbs::describe::read_file {path} {
         }
     }
     return $text
+}
+
+# The kit cells that a compare arc passes through, each as {cell input
+# output}. An arc is {input output kit_input kit_output} through the one kit
+# cell, or {input output {cell input output} ...} through a chain of them.
+proc fbs::describe::stages {kits arc} {
+    set usage "compare arc \"$arc\" is neither {input output kit_input kit_output} nor {input output {cell input output} ...}"
+    if {[catch {llength $arc} count] || $count < 3} {
+        error $usage
+    }
+    set rest [lrange $arc 2 end]
+    if {$count == 4 && [llength [lindex $rest 0]] == 1 && [llength [lindex $rest 1]] == 1} {
+        if {[llength $kits] != 1} {
+            error "compare arc \"$arc\" names no kit cell, and the kit has [llength $kits]"
+        }
+        return [list [list [lindex $kits 0] {*}$rest]]
+    }
+    foreach stage $rest {
+        if {[llength $stage] != 3} {
+            error $usage
+        }
+        if {[lindex $stage 0] ni $kits} {
+            error "compare arc \"$arc\" passes through [lindex $stage 0], which is not in the kit list {$kits}"
+        }
+    }
+    return $rest
 }
 
 # Width and height of a cell's LEF macro

@@ -1,4 +1,4 @@
-/* Stand-in for the kit Liberty in the datasheet tests, with made-up cells ref_xor2 and ref_fill2 at slow_1p08V_125C. */
+/* Stand-in for the kit Liberty in the datasheet tests, with made-up cells ref_xor2, ref_buf and ref_fill2 at slow_1p08V_125C. */
 library (refcells_slow_1p08V_125C) {
   delay_model : table_lookup;
   capacitive_load_unit (1,pf);
@@ -17,6 +17,55 @@ library (refcells_slow_1p08V_125C) {
     area : 3.6288;
     cell_leakage_power : 0;
   }
+  cell (ref_buf) {
+    area : 7.2576;
+    cell_leakage_power : 50.0;
+    pin (Z) {
+      direction : "output";
+      function : "A";
+      timing () {
+        related_pin : "A";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (ref_delay_2x2) {
+          index_1 ("0.02, 0.1");
+          index_2 ("0.001, 0.01");
+          values ( \
+            "0.032, 0.05", \
+            "0.072, 0.09" \
+          );
+        }
+        rise_transition (ref_delay_2x2) {
+          index_1 ("0.02, 0.1");
+          index_2 ("0.001, 0.01");
+          values ( \
+            "0.022, 0.04", \
+            "0.062, 0.08" \
+          );
+        }
+        cell_fall (ref_delay_2x2) {
+          index_1 ("0.02, 0.1");
+          index_2 ("0.001, 0.01");
+          values ( \
+            "0.042, 0.06", \
+            "0.082, 0.1" \
+          );
+        }
+        fall_transition (ref_delay_2x2) {
+          index_1 ("0.02, 0.1");
+          index_2 ("0.001, 0.01");
+          values ( \
+            "0.032, 0.05", \
+            "0.072, 0.09" \
+          );
+        }
+      }
+    }
+    pin (A) {
+      direction : "input";
+      capacitance : 0.002;
+    }
+  }
   cell (ref_xor2) {
     area : 14.5152;
     cell_leakage_power : 184.8;
@@ -25,6 +74,7 @@ library (refcells_slow_1p08V_125C) {
       function : "(A^B)";
       timing () {
         related_pin : "A";
+        timing_sense : positive_unate;
         timing_type : combinational;
         when : "!B";
         cell_rise (ref_delay_2x2) {
@@ -46,6 +96,7 @@ library (refcells_slow_1p08V_125C) {
       }
       timing () {
         related_pin : "A";
+        timing_sense : negative_unate;
         timing_type : combinational;
         cell_rise (ref_delay_2x2) {
           index_1 ("0.02, 0.1");
