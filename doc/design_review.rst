@@ -13,9 +13,13 @@ of the plan, also by reading, raised R2-1 and R2-2. DR-11 to DR-14 were found
 while drawing the first cells, from signoff's drc and abutment reports, and
 DR-15 and DR-16 from the encoder bench, DR-17 and DR-18 from the
 characteriser's first runs, DR-19 from signoff's abutment check with more kit
-cells, and DR-20 and DR-21 from the first study of ppdec_tg. R3-1 to R3-9 come from a third
+cells, DR-20 and DR-21 from the first study of ppdec_tg, and DR-22 and DR-23 from
+its first drawing. R3-1 to R3-9 come from a third
 review, of the specification's changes to the plan, by a reader who saw only
 the plan, the locked limits and the specification and who worked by reading and
+estimating. R4-1 to R4-12 come from a fourth review, of the Metal4 PP lines
+and the substrate ties of DR-22 and DR-23, by a reader who saw only the plan,
+the locked limits and the two changes and who also worked by reading and
 estimating. Steps are those of the order of work in the
 fused-booth-slice architecture.
 
@@ -411,3 +415,119 @@ fused-booth-slice architecture.
      - Open: the register's output drive (step 5, R2-2) and the decoder
        study (step 12) take this load.
      - benches/ppdec_tg_sizing.sp (input capacitance, charge over swing)
+   * - DR-22
+     - high
+     - ppdec_tg cannot be wired at 12 sites while four Metal2 tracks of its
+       column stay free for the PP lines of the rows below. A first drawing
+       placed both device rows with k and mb split into their NMOS and PMOS
+       halves, but with 1.24 um PMOS over 0.90 um NMOS the channel holds one
+       row of poly contacts, most gate columns of a transmission-gate cell
+       need two, and the mux's gate contacts and their Metal2 drops needed
+       about six runs between the A and AM pins where three fit.
+     - The PP lines pass over the decoders on Metal4 (specification, Data
+       tracks), the decoder keeps only its A and AM pins on the column's
+       Metal2 lines, t2p and t3p go from 1.24 to 1.00 um so that two rows
+       of poly contacts fit in the channel, and mb is split into the two
+       halves of a clocked inverter.
+     - signoff drc and lvs of ppdec_tg; the pitch_tg row
+   * - DR-23
+     - high
+     - The kit's sg13g2_fill_1 draws a 0.62 by 0.36 um piece of pSD under
+       VSS (0.22 um2, under pSD.k's 0.25 um2) that is legal only when it
+       merges with a neighbour's. Between two of our cells, which drew no
+       pSD under VSS, it fails. Found by signoff's abutment check once
+       ppdec_tg joined the library, whose sample then placed fill_1 there.
+       Magic's tech file derives pSD from diffusion only, so a bare pSD
+       strip cannot be drawn.
+     - Every cell now has substrate ties under VSS (p+ diffusion with a
+       contact in every site), whose pSD merges with the kit's. The NMOS of
+       every cell are then within LU.b's 20 um of a substrate tie, and only
+       LU.a needs the tap cell.
+     - signoff abutment with the kit cells of library.abuts
+   * - R4-1
+     - high
+     - The decoder is the same cell in every row, so its PP pin has the same
+       x in all four rows, and a via stack straight up from rows 1 to 3
+       would land on the Metal4 lines of the rows below.
+     - Each row's PP takes a Metal3 jog on track 7 from its pin to its own
+       Metal4 track (specification, Data tracks). The four x positions are
+       fixed with the macro.
+     - macro DRC and LVS (step 10)
+   * - R4-2
+     - high
+     - With the decoders free to use any Metal2 track, Metal2 PP pins at the
+       macro's top edge would need a pin strip above row 3, about 78 by
+       3.78 um, which the area row cannot afford.
+     - PP and NEG leave the macro on Metal4 at the top edge (specification,
+       Ports). The interface changes from the plan's Metal2 there.
+     - area row and booth_mul8 routing (steps 10 and 14)
+   * - R4-3
+     - medium
+     - Metal3 track 7, kept free in every cell, now carries the PP jogs over
+       the decoder columns, so the radix-8 option cannot use it there.
+     - Accepted. The controls keep tracks 1 to 6 and track 8 stays free.
+     - signoff lef of each cell (Metal3 pins); macro DRC (step 10)
+   * - R4-4
+     - none
+     - The reviewer took PP to come straight from the transmission gates, so
+       that Q's load and noise would reach the output.
+     - No change. An inverter drives PP from the XOR node q, so PP is
+       restored. The A load that the pass gates put on the register (DR-21)
+       stands.
+     - the logic check of ppdec_tg; DR-21
+   * - R4-5
+     - medium
+     - t2p and t3p at 1.00 um make the 2X path slower than the X path, and
+       bit 0 never uses the 2X path, which can widen the bit spread.
+     - Open, with R3-2: the spread is measured on the extracted row.
+     - the bit_spread row (step 11)
+   * - R4-6
+     - medium
+     - The clocked inverter and the transmission gate take both NEG and
+       NEGB, so a skew between them can leave q driven by both or by none
+       for a moment.
+     - Open with DR-2 and DR-16: boothenc gives NEG and NEGB the same number
+       of stages, and the glitch bench runs on the row array.
+     - encoder bench, glitch rows (steps 3 and 9)
+   * - R4-7
+     - medium
+     - The glitch and NEG-against-select benches run on the row array, which
+       has no Metal4 PP line. Row 0's line is about 11 to 15 um long (2 to
+       3 fF) and row 3's about 1 um.
+     - The row array's benches load PP with the worst row's line.
+     - glitch bench (step 9)
+   * - R4-8
+     - medium
+     - With Metal4 over the encoder and decoder columns, the macro's LEF
+       blocks Metal2 to Metal4 over most of its area, and booth_mul8 needs
+       room for its power via stacks.
+     - Open: gaps for power stacks or Metal5 power pins are decided with
+       R3-8 when the macro is drawn.
+     - booth_mul8 routed (step 14)
+   * - R4-9
+     - medium
+     - A short Metal2 PP pin may not be reachable on the ORFS platform's
+       tracks (Metal2 at 0.42 um, Metal3 at 0.48 um) in libtest.
+     - The PP pin spans more than one Metal3 track of the platform.
+     - signoff routed on libtest (step 4)
+   * - R4-10
+     - medium
+     - A and AM pins drawn to the top and bottom edges would join the A
+       nets of two decoders that a block places above each other.
+     - The pins end 0.11 um short of both edges (half of Metal2's 0.21 um
+       spacing) and the macro closes the gaps.
+     - signoff lef of ppdec_tg; signoff routed on libtest (step 4)
+   * - R4-11
+     - medium
+     - The substrate tie strip must meet the kit's rail strips without
+       notches or spacing errors, fill_1 between two of our cells included.
+     - The strip is the tap's, 0.30 um high across the whole width, whose
+       pSD (0.03 um around it) overlaps the kit's (0.07 um past its edges).
+     - signoff abutment with library.abuts, in every flip
+   * - R4-12
+     - low
+     - The plan still calls the leaf cells tapless, keeps pSD out of the
+       side edges only in the band and runs the PP lines on Metal2.
+     - The specification governs where it differs from the plan and gives
+       each change with its reason. ppdec_split takes the same pins.
+     - none; ppdec_split is drawn in step 8

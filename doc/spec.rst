@@ -51,8 +51,10 @@ Function
      -
      - 1.2 V
 
-A, B and CLK enter at the bottom edge of the macro and PP and NEG leave at
-the top edge, all on Metal2. The outputs change only after CLK rises.
+A, B and CLK enter at the bottom edge of the macro on Metal2, and PP and NEG
+leave at the top edge on Metal4, the layer on which they pass over the rows
+above their own (see `Data tracks`_). The outputs change only after CLK
+rises.
 
 Row i is encoded from the bits b(2i+1), b(2i) and b(2i-1) of B, with
 b(-1) = 0. Its value is signed9(PP[i]) + NEG[i], where signed9 reads the nine
@@ -262,8 +264,9 @@ corner of the outline and VSS along the bottom edge.
      - prBoundary (189/4)
      - the kit's abutment tools and KLayout read the outline from it
    * - taps
-     - leaf cells are tapless. A tap cell is placed at most every 4 decoder
-       bits, and an endcap with taps at both row ends.
+     - leaf cells have substrate ties under VSS but no NWell tie. A tap
+       cell is placed at most every 4 decoder bits, and an endcap with taps
+       at both row ends.
      - LU.a and LU.b allow 20 um, and this keeps every device within about
        12 um of a tap
 
@@ -314,11 +317,23 @@ tracks of the kit's tech LEF (pitch 0.48 um, offset 0), where a pin blocks two
 tracks and can only be reached off grid. They now sit on the tracks, and a
 decoder bit of 12 sites has 11 data tracks.
 
-Column j of a PP row carries six Metal2 lines through the decoder bit. A
-carries a[j] and AM carries a[j-1] up the column through all four rows, and
-four more lines carry the PP outputs of the column's four rows up to the top
-edge. A decoder keeps these tracks free of its wiring apart from its A and AM
-pins.
+Column j of a PP row carries two Metal2 lines through the decoder bit. A
+carries a[j] and AM carries a[j-1] up the column through all four rows. The
+decoder's A and AM pins lie on these lines and end 0.11 um short of the top
+and bottom edges, so that two decoders placed above each other in a block do
+not join their A nets, and the macro closes the gaps. The PP outputs of the
+column's four rows pass over the decoders above them on Metal4, so a decoder
+may use every other Metal2 track for its own wiring. Its PP pin is a Metal2
+pin that covers Metal3 track 7. Each row's PP reaches its own Metal4 track
+over a Metal3 jog on track 7 from the pin, because the pin has the same x in
+every row, and the four lines run up the column to the macro's PP pins at
+the top edge, which are on Metal4.
+
+The plan kept six Metal2 tracks of the column free (A, AM and four PP lines).
+A 12-site decoder cannot be wired that way, because its transmission gates
+need two poly contacts in most gate columns and every control needs its own
+Metal2 drop from its Metal3 track (design review DR-22). Metal4 is free over
+the decoder columns, and the encoder column already passes B and NEG on it.
 
 boothenc wires its own stages on Metal2 risers and Metal3 tracks across its
 whole width (see `boothenc`_), so it keeps no Metal2 track free. The B bits of
@@ -383,13 +398,14 @@ pSD. The cost is about 0.54 um of PMOS row at each side of a cell. signoff's
 abutment check places every cell beside the kit's fill, decap, tie and
 antenna cells and a few logic cells (``library.abuts``), in every flip.
 
-Taps are the one place where pSD reaches a side edge, and they do so at the
-rails, away from the band. The tap cell is 2 sites (0.96 um) wide and
-has a p-substrate tie under VSS and an NWell tie under VDD. Each tie is an
-Activ strip across the whole cell width, 0.30 um high and centred on the rail,
-as the kit's cells have under their rails. The pSD that Magic derives around
-the substrate tie (0.03 um) then meets the strip of a kit neighbour without a
-gap.
+pSD reaches a side edge only under VSS, away from the band. Every cell has a
+p-substrate tie there, an Activ strip across the whole cell width, 0.30 um
+high and centred on the rail, with a contact in each site. The pSD that Magic
+derives around it (0.03 um) meets the pSD that the kit's cells draw under
+their VSS rails, so a lone sg13g2_fill_1, whose piece of 0.22 um2 is under
+pSD.k's 0.25 um2, always merges with a neighbour's (design review DR-23). The
+tap cell is 2 sites (0.96 um) wide and adds an NWell tie under VDD, the same
+kind of strip.
 
 
 Cells

@@ -95,6 +95,15 @@ proc fbs::begin {name sites} {
         [expr {$width + $nwell_overhang}] $nwell_top
     rect metal1 0 [expr {-$rail_half}] $width $rail_half
     rect metal1 0 [expr {$height - $rail_half}] $width [expr {$height + $rail_half}]
+
+    # Substrate ties under VSS. The kit draws pSD under its VSS rail, and a
+    # lone sg13g2_fill_1 piece (0.62 by 0.36 um) is under pSD.k unless it
+    # merges with a neighbour's.
+    rect psd 0 -0.15 $width 0.15
+    for {set index 0} {$index < $sites} {incr index} {
+        set x [expr {$site * ($index + 0.5)}]
+        rect psc [expr {$x - 0.08}] -0.08 [expr {$x + 0.08}] 0.08
+    }
     return $width
 }
 

@@ -4,11 +4,9 @@ source [file join [file dirname [info script]] .. .. tech template.tcl]
 
 set width [fbs::begin tap 2]
 
-# ties across the whole width, centred on the rails
-fbs::rect psd 0 -0.15 $width 0.15
+# NWell ties across the whole width, centred on VDD
 fbs::rect nsd 0 3.63 $width 3.93
 foreach x {0.24 0.72} {
-    fbs::rect psc [expr {$x - 0.08}] -0.08 [expr {$x + 0.08}] 0.08
     fbs::rect nsc [expr {$x - 0.08}] 3.70 [expr {$x + 0.08}] 3.86
 }
 
