@@ -1,6 +1,6 @@
 # fused_booth_slice: draw the cells, run the tests and sign off
 
-CELLS := boothenc tap
+CELLS := boothenc tap ppdec_tg
 GDS := $(addprefix build/gds/,$(addsuffix .gds,$(CELLS)))
 TCLSH ?= tclsh
 SIGNOFF ?= signoff
@@ -60,12 +60,12 @@ views: $(LIBS)
 
 benches: benches/boothenc_load.sp
 
-benches/boothenc_load.sp: benches/boothenc_load.tcl benches/encoder_walk.tcl
+benches/boothenc_load.sp: benches/boothenc_load.tcl benches/encoder_walk.tcl lib/fused_booth_slice_typ_1p20V_25C.lib
 	$(TCLSH) benches/boothenc_load.tcl
 
 include verify/Makefile.inc
 
-test: cells views verify-tcl verify-boothenc verify-ppdec_tg signoff
+test: cells views verify-tcl verify-boothenc verify-ppdec_tg verify-pitch signoff
 
 # SIGNOFF OPEN passes while the pending list holds what is not met yet.
 signoff: cells views

@@ -13,8 +13,8 @@ of the plan, also by reading, raised R2-1 and R2-2. DR-11 to DR-14 were found
 while drawing the first cells, from signoff's drc and abutment reports, and
 DR-15 and DR-16 from the encoder bench, DR-17 and DR-18 from the
 characteriser's first runs, DR-19 from signoff's abutment check with more kit
-cells, DR-20 and DR-21 from the first study of ppdec_tg, and DR-22 and DR-23 from
-its first drawing. R3-1 to R3-9 come from a third
+cells, DR-20 and DR-21 from the first study of ppdec_tg, DR-22 and DR-23 from
+its first drawing and DR-24 from boothenc under its measured load. R3-1 to R3-9 come from a third
 review, of the specification's changes to the plan, by a reader who saw only
 the plan, the locked limits and the specification and who worked by reading and
 estimating. R4-1 to R4-12 come from a fourth review, of the Metal4 PP lines
@@ -129,8 +129,8 @@ fused-booth-slice architecture.
        drivers were to be sized before any decoder existed.
      - Fourteen steps of about three hours. boothenc is sized for a stated
        design load of nine decoder inputs and 60 um of Metal3 per control.
-     - the order of work, and benches/boothenc_load.sp under signoff sim at
-       slow_1p08V_125C until step 3 measures the decoder's input capacitance
+     - the order of work, and benches/boothenc_load.sp under signoff sim,
+       whose load comes from ppdec_tg's Liberty since step 3 (DR-24)
    * - M-1
      - minor
      - If the mux node of ppdec is forced to 0 while the AM path is gated by
@@ -239,8 +239,9 @@ fused-booth-slice architecture.
        design load (nine kit-inverter inputs and 60 um of Metal3, about
        45 fF), and the XOR stage is reworked then.
      - encoder bench, whose slowest arrival is the figure encoder.slowest_ps
-       of rows encoder_slowest_typ and encoder_slowest_slow (372.5 and
-       609.3 ps on the 79-site drawing, both listed as misses); the
+       of rows encoder_slowest_typ and encoder_slowest_slow (377.7 and
+       620.0 ps on the 79-site drawing under ppdec_tg's load, 372.5 and
+       609.3 ps under the first load, all listed as misses); the
        clock-to-PP rows
    * - DR-16
      - high
@@ -396,12 +397,11 @@ fused-booth-slice architecture.
        orders the rows need 5.09 um and 5.48 um, but the
        split gates then need their own poly contacts in the channel, one
        row of them above the other, which leaves no Metal1 lane there.
-     - Open (issue 4): the layout must split some gate columns and route
-       the controls on the five Metal2 tracks that the six through-lines
-       leave free. Splitting k into an NMOS node and a PMOS node (the two
-       halves of the 2X path in parallel) removes two contacts and is
-       equivalent in function.
-     - the pitch_tg row of signoff spec, once drawn
+     - Fixed with DR-22: the drawing splits most gate columns, with two
+       rows of poly contacts between the device rows, k is split into an
+       NMOS node and a PMOS node (the two halves of the 2X path in
+       parallel, equivalent in function), and the PP lines leave Metal2.
+     - signoff drc and lvs of ppdec_tg; verify/pitch.tcl
    * - DR-21
      - medium
      - ppdec_tg's A and AM inputs present 17.7 and 18.2 fF (typ_1p20V_25C,
@@ -428,8 +428,10 @@ fused-booth-slice architecture.
        tracks), the decoder keeps only its A and AM pins on the column's
        Metal2 lines, t2p and t3p go from 1.24 to 1.00 um so that two rows
        of poly contacts fit in the channel, and mb is split into the two
-       halves of a clocked inverter.
-     - signoff drc and lvs of ppdec_tg; the pitch_tg row
+       halves of a clocked inverter. ppdec_tg is now drawn at 12 sites.
+     - signoff drc, lvs, pex, lef, abutment, logic, liberty and arcs of
+       ppdec_tg; verify/pitch.tcl on its LEF, while the pitch_tg row waits
+       on signoff's bounding-box width (pending, tool)
    * - DR-23
      - high
      - The kit's sg13g2_fill_1 draws a 0.62 by 0.36 um piece of pSD under
@@ -444,6 +446,20 @@ fused-booth-slice architecture.
        every cell are then within LU.b's 20 um of a substrate tie, and only
        LU.a needs the tap cell.
      - signoff abutment with the kit cells of library.abuts
+   * - DR-24
+     - high
+     - ppdec_tg's measured control inputs (4.8 to 7.0 fF at typ_1p20V_25C,
+       most of it the coupling of each Metal3 pin to the control tracks
+       beside it) make boothenc's load 1.10 to 1.58 times the first design
+       load of 40.3 fF. Drivers re-sized in proportion (three fingers for
+       X, XB, NEG, NEGB and ZB, 88 sites) were later at the slowest output,
+       383.1 against 377.7 ps (typ) and 628.8 against 620.0 ps (slow),
+       because the stage-2 gates then drive 30 to 60 % more.
+     - The drivers keep their first sizes and the cell its 79 sites. The
+       encoder is re-sized as a whole in its redesign for the encoder
+       budget (R3-1), where stage 2 grows with the drivers.
+     - encoder bench under the load from ppdec_tg's Liberty; rows
+       encoder_slowest_typ and encoder_slowest_slow
    * - R4-1
      - high
      - The decoder is the same cell in every row, so its PP pin has the same

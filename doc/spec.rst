@@ -455,14 +455,19 @@ section 3 of Rahnamaei (2021).
 
 ppdec_tg's schematic (cells/ppdec_tg/ppdec_tg.spice) has 15 devices. The mux
 node m is driven by the transmission gate of a[j] under X, by the two gates
-of a[j-1] under XB and Z in series, and by an NMOS under ZB to VSS. The XOR
-with NEG passes m under NEG or its inverse mb under NEGB to a node q, and an
-inverter drives PP from q. The widths were set with benches/ppdec_tg_sizing.sp
-on the schematic, against the kit's mux2_1 into xor2_1 on the same bench
-(40 ps and 60 ps ramps, 5 fF on PP).
+of a[j-1] under XB and Z in series, and by an NMOS under ZB to VSS. The 2X
+path is drawn as an NMOS pair (node kn) and a PMOS pair (node kp) in
+parallel, which is the same function as one series pair of transmission
+gates and saves two contacts. The XOR with NEG passes m under NEG to a node
+q through a transmission gate, and drives q with the inverse of m under NEGB
+through a clocked inverter (nodes mbn and mbp). An inverter drives PP from q.
+The widths were set with benches/ppdec_tg_sizing.sp on the schematic, against
+the kit's mux2_1 into xor2_1 on the same bench (40 ps and 60 ps ramps, 5 fF on
+PP). t2p and t3p are 1.00 um rather than the 1.24 um of that first sizing, so
+that two rows of poly contacts fit between the device rows (DR-22).
 
 .. list-table:: ppdec_tg schematic against mux2_1 into xor2_1, slowest
-   rise or fall, ps (benches/ppdec_tg_sizing.sp)
+   rise or fall, ps (benches/ppdec_tg_sizing.sp on the final schematic)
    :header-rows: 1
 
    * - arc
@@ -471,23 +476,73 @@ on the schematic, against the kit's mux2_1 into xor2_1 on the same bench
      - ppdec_tg, slow
      - kit, slow
    * - A to PP
-     - 153.7
+     - 155.5
      - 232.6
-     - 250.3
+     - 251.8
      - 367.7
    * - AM to PP (2X)
-     - 170.6
+     - 180.0
      - 232.8
-     - 278.0
+     - 292.6
      - 368.0
    * - NEG to PP
-     - 95.4
+     - 100.5
      - 104.9
-     - 152.8
+     - 161.3
      - 166.6
 
-The A and AM inputs present about 18 fF each, since they drive the mux node
-through the pass gates (DR-21). The cell is not drawn yet (DR-20).
+The kit chain of the datasheet, worked out from the kit's Liberty tables
+rather than simulated, gives 229.5 ps (typ) and 363.3 ps (slow) for A to PP,
+within 1.3 % of this bench's 232.6 ps and 367.7 ps.
+
+.. list-table:: ppdec_tg ports
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - pin
+     - direction
+     - layer
+   * - A, AM
+     - input
+     - Metal2 on data tracks 5 and 4, from 0.11 um above the bottom edge to
+       0.11 um below the top edge
+   * - X, XB, Z, ZB, NEG, NEGB
+     - input
+     - Metal3, each on its control track, from x = 0.12 to 5.64 um
+   * - PP
+     - output
+     - Metal2 on data track 11, y = 2.58 to 3.30 um, over Metal3 track 7
+   * - VDD, VSS
+     - supply
+     - Metal1 rails
+
+The drawing is 12 sites (5.76 um). Left to right, its gate columns are the
+ZB pull-down, t3n and t3p, t2n and t2p, a diffusion break where the A and AM
+pins come down, t1n and t1p, the transmission gate and clocked inverter of
+the XOR, and the two inverters. Most columns carry different gates in the
+NMOS and PMOS rows, so the channel holds two rows of poly contacts, one for
+NMOS gates and one for PMOS gates. X and NEGB cross from one row to the other
+in poly and NEG in Metal1. Each control comes down from its Metal3 track
+through Via2 to a short Metal2 drop: Z and ZB on track 1 (y 1.60 to 2.10
+and 2.52 to 3.10), X on track 2, XB on tracks 3 and 6, NEG on track 7 and
+NEGB on track 8. Tracks 9 and 10 are empty. m runs in a Metal1 lane in each
+row, joined between the A and AM pins. The NMOS and PMOS halves of q are
+joined only through the gate poly of the output inverter, which is contacted
+from each row, so the two halves of q meet through that gate's poly.
+
+The cell's boundary (prBoundary) and LEF SIZE are 5.76 um. signoff's pitch_tg
+row measures the GDS bounding box instead, 6.24 um, because the NWell runs
+0.24 um past each side edge as in the kit's cells, so the row stays in the
+pending list with a tool reason and verify/pitch.tcl checks the LEF SIZE in
+`make test`.
+
+signoff's pex extracts 15.2 fF of wiring in the cell. The control pins
+present 4.8 to 7.0 fF at typ_1p20V_25C, much more than their gates, because
+each Metal3 pin runs the whole cell width beside two other control tracks
+and the characterisation holds those at their levels. The A and AM inputs
+present 15.1 and 15.4 fF, since they drive the mux node through the pass
+gates (DR-21). The datasheet (doc/cells/ppdec_tg.rst) gives the delays and
+energies from the Liberty at both corners.
 
 boothenc
 --------
@@ -515,12 +570,62 @@ inverters sized for the row (DR-1). Z comes from an inverter after ZB. NEG
 passes through as many stages as X and Z, with the same drive, so that NEG and
 the selected data reach the decoder's XOR together (DR-2).
 
-Until the input capacitance of ppdec_tg is measured, boothenc is sized for a
-design load on each control of nine decoder inputs plus 60 um of Metal3. Each
-decoder input is taken as the gates of one sg13_lv_nmos with W = 0.74 um and
-one sg13_lv_pmos with W = 1.12 um, both at L = 0.13 um. The Metal3 figures of
-the ORFS ihp-sg13g2 platform (0.183 fF/um and 1.54 ohm/um) give about 11 fF
-and 92 ohm for the wire.
+boothenc's design load on each control is the row it drives: nine ppdec_tg
+control inputs, each at the pin capacitance of the committed Liberty at
+typ_1p20V_25C, and the Metal3 between them. The decoder's own control pins
+already hold the Metal3 over 5.52 um of each 5.76 um pitch, so the bench adds
+only the rest of the track, 0.24 um at each decoder and 0.96 um over each of
+the three taps, with the Metal3 figures of the ORFS ihp-sg13g2 platform
+(0.183 fF/um, 1.54 ohm/um). The track's resistance, 84 ohm over 54.72 um, is
+spread over twelve pi sections with a decoder input at the end of each pitch.
+benches/boothenc_load.tcl writes the bench from the Liberty.
+
+.. list-table:: boothenc's design load per control, typ_1p20V_25C
+   :header-rows: 1
+
+   * - control
+     - decoder input, fF
+     - total, fF
+     - against the first load
+   * - NEG
+     - 5.75
+     - 52.7
+     - 1.31
+   * - NEGB
+     - 5.86
+     - 53.7
+     - 1.33
+   * - X
+     - 6.58
+     - 60.1
+     - 1.49
+   * - XB
+     - 6.98
+     - 63.8
+     - 1.58
+   * - Z
+     - 4.80
+     - 44.2
+     - 1.10
+   * - ZB
+     - 5.77
+     - 52.9
+     - 1.31
+
+The first load, before ppdec_tg was drawn, took each decoder input as the
+gates of an sg13_lv_nmos of 0.74 um and an sg13_lv_pmos of 1.12 um (2.85 fF
+at typ_1p20V_25C, benches/first_design_load.sp) and 60 um of Metal3 as
+14.6 fF in three sections, 40.3 fF in all. The measured loads are heavier,
+mostly because each control pin couples to the two control tracks beside
+it. boothenc's drivers were re-sized in proportion to each load above 20 %
+(three fingers for X, XB, NEG, NEGB and ZB), which made the cell 88 sites
+wide. That drawing was run on the encoder bench at both corners and its
+slowest arrival was later, 383.1 ps against 377.7 ps at typ_1p20V_25C and
+628.8 ps against 620.0 ps at slow_1p08V_125C, because the small stage-2
+gates then drive 30 to 60 % more. Its NEG-to-select skew fell by 10 to 15 ps.
+The drivers were therefore kept at their first sizes and the 79-site
+drawing, and the encoder's sizing goes to its redesign for the encoder
+budget (design review DR-24).
 
 A register
 ----------
@@ -863,18 +968,22 @@ transmission gate held on by a tie pair, and NEGB an inverter. Stage 2 has
 four inverters, ZB as the NOR of the two XORs and Z as the NAND of the two
 XNORs. Stage 3 has six two-finger drivers. Every output therefore passes
 exactly three stages. The cell is 79 sites (37.92 um) wide since the pSD rule
-moved from 0.38 to 0.47 um inside the side edges. It holds 54 transistors, and
-`signoff run` extracted 74.2 fF of wiring from the earlier 78-site drawing.
+moved from 0.38 to 0.47 um inside the side edges, and has the substrate ties
+under VSS of every cell. It holds 54 transistors, and `signoff run` extracts
+74.8 fF of wiring from it.
 
 benches/boothenc_load.sp (written by benches/boothenc_load.tcl) walks the
 three inputs through all 56 transitions of the eight encoder states, one state
-a nanosecond, with the design load on every output. Its post-processing
+a nanosecond, with the design load of each control (see `boothenc`_) on its
+output. Its post-processing
 (benches/boothenc_load_post.tcl) reports every output's level at the end of
 each state and its arrival after each transition, from the input's 50 % point
 to the output's 50 % point. The figures below come from
 `signoff sim signoff/fused_booth_slice.toml encoder --corner CORNER` on the
-79-site drawing of commit 5a4d9f2, on Magic's extracted netlist, and the full
-output of both corners is kept in doc/reports/.
+79-site drawing with its substrate ties, under the load from ppdec_tg's
+Liberty, on Magic's extracted netlist, and the full output of both corners is
+kept in doc/reports/. Under the first load the slowest arrivals were 372.5 ps
+and 609.3 ps.
 
 .. list-table:: boothenc under its design load
    :header-rows: 1
@@ -884,38 +993,39 @@ output of both corners is kept in doc/reports/.
      - slow_1p08V_125C
    * - worst level, % of vdd from the rail
      - 0.00
-     - 0.23
+     - 0.82
    * - NEG arrival, ps
-     - 198 to 299
-     - 319 to 486
+     - 212 to 316
+     - 343 to 516
    * - NEGB arrival, ps
-     - 263 to 341
-     - 428 to 547
+     - 278 to 360
+     - 455 to 579
    * - X arrival, ps
-     - 214 to 301
-     - 350 to 492
+     - 234 to 321
+     - 385 to 527
    * - XB arrival, ps
-     - 255 to 280
-     - 408 to 452
+     - 279 to 311
+     - 449 to 503
    * - Z arrival, ps
-     - 236 to 373
-     - 370 to 609
+     - 242 to 378
+     - 384 to 620
    * - ZB arrival, ps
-     - 214 to 307
-     - 345 to 493
+     - 233 to 327
+     - 380 to 529
    * - worst NEG against X, XB, Z or ZB, ps
-     - 143.9
-     - 239.4
+     - 136.1
+     - 227.0
    * - slowest arrival (encoder.slowest_ps, Z after 001 to 000), ps
-     - 372.5
-     - 609.3
+     - 377.7
+     - 620.0
 
 Every output settles within 10 % of its rail at both corners, so DR-1 is met.
 DR-2 is not: NEG and the selects arrive more than 10 ps apart in all 20
 transitions where both switch (000 to 100 and back, 000 to 101 and back, 000
 to 110 and back, 111 to 001, 001 to 100 and back, 001 to 111, 111 to 010, 010
 to 100 and back, 010 to 111, 111 to 011, 011 to 101 and back, 011 to 110 and
-back, 011 to 111), at both corners. These transitions are listed as misses of
+back, 011 to 111) at slow_1p08V_125C, and in all but 100 to 010 (5.9 ps) at
+typ_1p20V_25C. These transitions are listed as misses of
 the glitch row in the pending list. NEG's own arrival moves by 100 ps with the
 other two inputs. Its stage-2 inverters are small and drive long Metal3 tracks
 beside the switching select tracks, which we take to be the cause, but that

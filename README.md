@@ -13,6 +13,7 @@ doc/spec.rst and the design review is doc/design_review.rst.
 |---|---|
 | `make` | draws every cell into build/gds (GDS and LEF from Magic), characterises the cells, and refreshes the committed views: LEF in lef/, Liberty in lib/, the specify blocks of cells/CELL/CELL.v and the datasheets in doc/cells/ |
 | `make test` | draws and characterises the cells into build/, runs the Tcl unit tests and the Icarus testbenches, then runs `signoff run signoff/fused_booth_slice.toml`, prints signoff/pending and fails on SIGNOFF FAIL or SIGNOFF ERROR |
+| `make benches` | rewrites the encoder bench benches/boothenc_load.sp, whose load comes from ppdec_tg's input capacitance in the committed Liberty |
 | `make JOBS=2 ...` | the number of ngspice runs at once (all cores by default) |
 
 `make test` passes on SIGNOFF PASS or SIGNOFF OPEN. Only a last line of
@@ -20,6 +21,17 @@ SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that every
 check which failed is listed, with its reason, in signoff/pending, and that
 list is printed at the end of every run. No release is cut while it holds a
 row.
+
+## Cells
+
+| cell | width | function | datasheet |
+|---|---|---|---|
+| boothenc | 79 sites | radix-4 Booth encoder of one row: NEG, NEGB, X, XB, Z and ZB | doc/cells/boothenc.rst |
+| ppdec_tg | 12 sites | one decoder bit: a[j] under X, a[j-1] under 2X, then XOR with NEG | doc/cells/ppdec_tg.rst |
+| tap | 2 sites | NWell and substrate ties under the rails | doc/cells/tap.rst |
+
+Every cell has substrate ties under VSS. The NWell ties come from the tap
+cell, which a block places within 20 um of every PMOS (LU.a).
 
 ## Tools
 
