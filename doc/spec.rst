@@ -307,7 +307,8 @@ Each control has one Metal3 track, the same in all cells of a row.
      - free
 
 Tracks 7 and 8 are kept free in all cells for the radix-8 option and for
-the macro's straps.
+the macro's straps. Over the decoder columns the macro takes track 7 for the
+jogs from each PP pin to its Metal4 line (design review R4-3).
 
 Data tracks
 -----------
