@@ -14,7 +14,7 @@ SLOW_LIB := build/lib/fused_booth_slice_slow_1p08V_125C.lib
 EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(CELLS)))
 CHAR_SOURCES := $(wildcard char/*.tcl) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).char)
 
-.PHONY: all cells lef lib views test signoff pending benches clean
+.PHONY: all cells lef lib views test signoff pending benches libtest clean
 
 # The committed views (lef/, lib/, the specify blocks and the datasheets)
 # are refreshed only here; signoff's rebuilt check compares them with build/.
@@ -77,6 +77,15 @@ signoff: cells views
 	  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0 ;; \
 	  *) echo "make: signoff ended with: $$verdict (exit $$status)"; exit 1 ;; \
 	esac
+
+# blocks/libtest through OpenROAD-flow-scripts, rebuilt whole in one run folder
+FLOW_HOME ?= /opt/orfs/flow
+LIBTEST_WORK := $(CURDIR)/build/libtest
+
+libtest: cells
+	rm -rf $(foreach dir,results logs reports objects,$(LIBTEST_WORK)/$(dir)/ihp-sg13g2/libtest/base)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/libtest/config.mk \
+	    WORK_HOME=$(LIBTEST_WORK) FLOW_VARIANT=base OR_SEED=1 finish
 
 pending:
 	@grep -v '^[[:space:]]*#' signoff/pending | grep -v '^[[:space:]]*$$'

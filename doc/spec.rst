@@ -346,6 +346,40 @@ No metal of a cell other than the rails comes within 0.12 um of its left or
 right edge, so two cells abut with at least 0.24 um between their wires
 (Metal2 and Metal3 need 0.21 um).
 
+ORFS tracks
+-----------
+
+The make_tracks.tcl of the ORFS ihp-sg13g2 platform puts Metal2 and Metal4 on
+x = 0.42k and Metal1, Metal3 and Metal5 on y = 0.48k, which swaps the tech
+LEF's pitches. Our data pins on x = 0.48k then meet a Metal2 track only every
+7 sites (3.36 um), and our control pins on y = 0.42k meet a Metal3 track
+only every 8 control tracks.
+
+The router reaches our pins on the platform's tracks all the same.
+blocks/libtest, built with ``make libtest``, places two boothenc and eight
+ppdec_tg beside kit flip-flops and XORs, and the router's pin access finds
+access points for every pin (none without), with vias set off the track and
+short Metal2 jogs across it into the pin. Detailed routing ends with no
+violation. The block therefore keeps the platform's tracks.
+blocks/libtest/make_tracks.tcl puts Metal1 to Metal5 on the template's grid
+instead; a run with it as MAKE_TRACKS also routes with no violation, but pin
+access takes about 6 minutes in each of the two routing steps, against under
+a minute on the platform's tracks.
+
+On both grids the routed block fails the kit's KLayout deck at one place, V1.a
+and M2.c1 at boothenc's B2IM1: the router drops a Via1 on the pin's Metal1
+pad at x = 7.13 um over the cell's own Via1. Magic writes no cut layers into
+the LEF, so the router cannot see the cell's vias. With the Via1 and Via2 cuts
+of each cell's GDS added to its OBS, the same run passes signoff's routed
+check.
+
+A block that places boothenc cannot hold a tap every 4 decoder bits in every
+row, since boothenc is 79 sites wide. blocks/libtest/tapcell.tcl places our tap
+at both ends of every row and in a checkerboard 41 sites apart: each row has a
+tap every 82 sites, so boothenc fits between two taps of its row, and the row
+that shares its NWell has a tap halfway between them. The kit's cells keep
+their own ties. The deck's LU rules find no error on the routed block.
+
 
 Change of the pSD rule
 ======================

@@ -14,6 +14,7 @@ doc/spec.rst and the design review is doc/design_review.rst.
 | `make` | draws every cell into build/gds (GDS and LEF from Magic), characterises the cells, and refreshes the committed views: LEF in lef/, Liberty in lib/, the specify blocks of cells/CELL/CELL.v and the datasheets in doc/cells/ |
 | `make test` | draws and characterises the cells into build/, runs the Tcl unit tests and the Icarus testbenches, then runs `signoff run signoff/fused_booth_slice.toml`, prints signoff/pending and fails on SIGNOFF FAIL or SIGNOFF ERROR |
 | `make benches` | rewrites the encoder bench benches/boothenc_load.sp, whose load comes from ppdec_tg's input capacitance in the committed Liberty |
+| `make libtest` | draws the cells and builds blocks/libtest through OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2) from its Verilog, with OR_SEED=1, into the one run folder build/libtest/{results,logs,reports}/ihp-sg13g2/libtest/base |
 | `make JOBS=2 ...` | the number of ngspice runs at once (all cores by default) |
 
 `make test` passes on SIGNOFF PASS or SIGNOFF OPEN. Only a last line of
@@ -43,7 +44,9 @@ planted faults. It is a required tool and is not part of this repository.
 Besides it the flow uses Magic 8.3, ngspice 45 (for the characteriser,
 char/char.tcl), KLayout, Icarus Verilog 13,
 tclsh 8.6 with tcltest, GNU make and the IHP SG13G2 PDK under
-`$PDK_ROOT`. `.ci/run` installs what Debian's packages provide (make and tcl,
+`$PDK_ROOT`. `make libtest` also needs OpenROAD-flow-scripts under
+`$FLOW_HOME` (/opt/orfs/flow by default), with its OpenROAD and Yosys.
+`.ci/run` installs what Debian's packages provide (make and tcl,
 which brings tclsh and tcltest) and checks that the EDA tools and the PDK are
 present, failing when one is missing. The EDA tools themselves are expected on the machine, as
 the chip image provides them.
@@ -62,5 +65,22 @@ the chip image provides them.
 | verify/ | the Tcl reference of the Booth equations and the Icarus testbenches |
 | signoff/ | the signoff configuration, the locked limits copy and the pending list |
 | tests/ | tcltest cases (tests/tcl), test inputs (tests/cases) and fault patches (tests/faults) |
+| blocks/libtest/ | a small block of our cells beside kit cells for ORFS: netlist, config.mk, SDC, tap placement, the template's tracks and a cell count script |
 
 Built files go to build/, which is not committed.
+
+## blocks/libtest
+
+blocks/libtest places two boothenc, each driving four ppdec_tg, between kit
+flip-flops and XORs, and ORFS routes it on the platform's own tracks. The
+platform's Metal2 tracks are on a 0.42 um pitch and our data pins on
+x = 0.48k, but the router reaches every pin of ours off the track (see ORFS
+tracks in doc/spec.rst), so the block keeps the platform's make_tracks.tcl.
+blocks/libtest/make_tracks.tcl, the template's grid, is there for a run with
+MAKE_TRACKS set to it. Our LEF and Liberty go in through ADDITIONAL_LEFS and
+ADDITIONAL_LIBS, and the Liberty also through ADDITIONAL_TYP_LIBS and
+ADDITIONAL_SLOW_LIBS, which are the ones the platform reads. The flow's
+`make lvs` stops at ODB-0287 (no CDL for tap); LVS of the routed block is
+signoff's routed check. That check does not pass yet: the routed block has one
+Via1 error on boothenc, because our LEF carries no cut layers. The figures of
+the last build are in doc/reports/libtest.txt.
