@@ -65,7 +65,7 @@ benches/boothenc_load.sp: benches/boothenc_load.tcl benches/encoder_walk.tcl lib
 
 include verify/Makefile.inc
 
-test: cells views verify-tcl verify-boothenc verify-ppdec_tg verify-pitch signoff
+test: cells views verify-tcl verify-boothenc verify-ppdec_tg verify-pitch libtest signoff
 
 # SIGNOFF OPEN passes while the pending list holds what is not met yet.
 signoff: cells views

@@ -14,7 +14,8 @@ while drawing the first cells, from signoff's drc and abutment reports, and
 DR-15 and DR-16 from the encoder bench, DR-17 and DR-18 from the
 characteriser's first runs, DR-19 from signoff's abutment check with more kit
 cells, DR-20 and DR-21 from the first study of ppdec_tg, DR-22 and DR-23 from
-its first drawing and DR-24 from boothenc under its measured load. R3-1 to R3-9 come from a third
+its first drawing, DR-24 from boothenc under its measured load and DR-25 from
+the first routed block. R3-1 to R3-9 come from a third
 review, of the specification's changes to the plan, by a reader who saw only
 the plan, the locked limits and the specification and who worked by reading and
 estimating. R4-1 to R4-12 come from a fourth review, of the Metal4 PP lines
@@ -460,6 +461,15 @@ fused-booth-slice architecture.
        budget (R3-1), where stage 2 grows with the drivers.
      - encoder bench under the load from ppdec_tg's Liberty; rows
        encoder_slowest_typ and encoder_slowest_slow
+   * - DR-25
+     - high
+     - In blocks/libtest the router dropped a Via1 on boothenc's B2IM1 Metal1
+       pad over the cell's own Via1, which failed V1.a and M2.c1 in the
+       kit's deck. Magic's LEF has no cut layers, and it made every shape of
+       a pin's net (Metal1 pads and poly) part of the PIN.
+     - The LEF is written with ``lef write -pinonly``: only the labelled pin
+       shape is the PIN and the rest of the net is an obstruction.
+     - signoff routed and lef on every CI run (make test builds libtest)
    * - R4-1
      - high
      - The decoder is the same cell in every row, so its PP pin has the same
@@ -524,8 +534,10 @@ fused-booth-slice architecture.
      - medium
      - A short Metal2 PP pin may not be reachable on the ORFS platform's
        tracks (Metal2 at 0.42 um, Metal3 at 0.48 um) in libtest.
-     - The PP pin spans more than one Metal3 track of the platform.
-     - signoff routed on libtest (step 4)
+     - Answered by blocks/libtest: on the platform's own tracks the router
+       reaches every pin of ours, PP included, with vias off the track and
+       short Metal2 jogs (no pin without an access point).
+     - signoff routed on libtest
    * - R4-10
      - medium
      - A and AM pins drawn to the top and bottom edges would join the A

@@ -264,9 +264,10 @@ corner of the outline and VSS along the bottom edge.
      - prBoundary (189/4)
      - the kit's abutment tools and KLayout read the outline from it
    * - taps
-     - leaf cells have substrate ties under VSS but no NWell tie. A tap
-       cell is placed at most every 4 decoder bits, and an endcap with taps
-       at both row ends.
+     - leaf cells have substrate ties under VSS but no NWell tie. In the
+       macro a tap cell is placed at most every 4 decoder bits, and an
+       endcap with taps at both row ends. A block places our tap as
+       described under `ORFS tracks`_
      - LU.a and LU.b allow 20 um, and this keeps every device within about
        12 um of a tap
 
@@ -366,12 +367,14 @@ instead; a run with it as MAKE_TRACKS also routes with no violation, but pin
 access takes about 6 minutes in each of the two routing steps, against under
 a minute on the platform's tracks.
 
-On both grids the routed block fails the kit's KLayout deck at one place, V1.a
-and M2.c1 at boothenc's B2IM1: the router drops a Via1 on the pin's Metal1
-pad at x = 7.13 um over the cell's own Via1. Magic writes no cut layers into
-the LEF, so the router cannot see the cell's vias. With the Via1 and Via2 cuts
-of each cell's GDS added to its OBS, the same run passes signoff's routed
-check.
+The first build failed the kit's KLayout deck at one place on both grids,
+V1.a and M2.c1 at boothenc's B2IM1: the router dropped a Via1 on the pin's
+Metal1 pad at x = 7.13 um, over the cell's own Via1. Magic writes no cut
+layers into the LEF, and its LEF made the whole net of a pin (Metal1 pads and
+poly included) part of the PIN. Our LEF is now written with
+``lef write -pinonly``, so only the labelled Metal2 or Metal3 pin shape is the
+PIN and the rest of the net is an obstruction (design review DR-25). The
+block then passes signoff's routed check (doc/reports/libtest.txt).
 
 A block that places boothenc cannot hold a tap every 4 decoder bits in every
 row, since boothenc is 79 sites wide. blocks/libtest/tapcell.tcl places our tap

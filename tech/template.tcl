@@ -208,5 +208,8 @@ proc fbs::finish {path} {
     variable cell
     select top cell
     gds write [file join $path $cell.gds]
-    lef write [file join $path $cell.lef]
+    # Only the labelled pin shapes are PINs and the rest of each net is OBS,
+    # so that a router never lands a via on a pad over one of the cell's own
+    # vias, which Magic leaves out of the LEF.
+    lef write [file join $path $cell.lef] -pinonly
 }

@@ -81,6 +81,14 @@ MAKE_TRACKS set to it. Our LEF and Liberty go in through ADDITIONAL_LEFS and
 ADDITIONAL_LIBS, and the Liberty also through ADDITIONAL_TYP_LIBS and
 ADDITIONAL_SLOW_LIBS, which are the ones the platform reads. The flow's
 `make lvs` stops at ODB-0287 (no CDL for tap); LVS of the routed block is
-signoff's routed check. That check does not pass yet: the routed block has one
-Via1 error on boothenc, because our LEF carries no cut layers. The figures of
-the last build are in doc/reports/libtest.txt.
+signoff's routed check, which passes. `make test` builds the block before it
+runs signoff. The figures of the last build are in doc/reports/libtest.txt.
+
+A block that uses the library needs the same settings: our LEF in
+ADDITIONAL_LEFS, our Liberty in ADDITIONAL_LIBS, ADDITIONAL_TYP_LIBS and
+ADDITIONAL_SLOW_LIBS, our GDS in ADDITIONAL_GDS, and a TAPCELL_TCL that
+places our tap cell (blocks/libtest/tapcell.tcl):
+
+```
+tapcell -tapcell_master tap -endcap_master tap -distance 19.68
+```
