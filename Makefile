@@ -12,7 +12,9 @@ LIBS := $(foreach corner,$(CORNERS),build/lib/fused_booth_slice_$(corner).lib)
 TYP_LIB := build/lib/fused_booth_slice_typ_1p20V_25C.lib
 SLOW_LIB := build/lib/fused_booth_slice_slow_1p08V_125C.lib
 EXTRACTED := $(addprefix build/extracted/,$(addsuffix .spice,$(CELLS)))
-CHAR_SOURCES := $(wildcard char/*.tcl) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).char)
+# what char/char.tcl sources; the view generators beside it don't touch the Liberty
+CHAR_SOURCES := $(addprefix char/,char.tcl describe.tcl decks.tcl run.tcl libwrite.tcl) \
+    $(foreach cell,$(CELLS),cells/$(cell)/$(cell).char)
 
 .PHONY: all cells lef lib views test signoff pending benches libtest clean
 
@@ -79,10 +81,10 @@ signoff: cells views
 	esac
 
 # blocks/libtest through OpenROAD-flow-scripts, rebuilt whole in one run folder
-FLOW_HOME ?= /opt/orfs/flow
 LIBTEST_WORK := $(CURDIR)/build/libtest
 
 libtest: cells
+	@test -n "$(FLOW_HOME)" || { echo "make: FLOW_HOME is not set"; exit 1; }
 	rm -rf $(foreach dir,results logs reports objects,$(LIBTEST_WORK)/$(dir)/ihp-sg13g2/libtest/base)
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/blocks/libtest/config.mk \
 	    WORK_HOME=$(LIBTEST_WORK) FLOW_VARIANT=base OR_SEED=1 finish

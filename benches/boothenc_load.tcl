@@ -7,13 +7,12 @@ source [file join $here .. char libread.tcl]
 
 namespace eval fbs::encload {
     variable outputs {NEG NEGB X XB Z ZB}
-    variable decoders 9
     variable pitch_um 5.76
     variable tap_um 0.96
 
     # ppdec_tg's control pins are Metal3 from 0.12 um inside each edge, and
     # their wire is part of its Liberty pin capacitance
-    variable pin_um [expr {5.76 - 2 * 0.12}]
+    variable pin_um [expr {$pitch_um - 2 * 0.12}]
 
     # Metal3 of the ORFS ihp-sg13g2 platform
     variable m3_ff_per_um 0.183

@@ -180,14 +180,52 @@ proc fbs::via {layer x y {lower y} {upper y}} {
 }
 
 # Poly contact centred at (x, y) with its poly pad and Metal1 pad.
-proc fbs::poly_contact {x y} {
-    set c 0.08
+# Poly contact centred at (x, y) with its 0.30 um poly pad. $metal is "pad"
+# for a Metal1 pad of its own, or x or y for Metal1 that only covers the cut
+# along that direction, where the caller's wire continues it.
+proc fbs::poly_contact {x y {metal pad}} {
     set pad 0.15
     rect poly [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
-    rect polycont [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
+    if {$metal ne "pad"} {
+        cut polycont $x $y $metal
+        return
+    }
+    cut polycont $x $y
 
     # 0.32 by 0.29 um keeps the pad over M1.d's 0.09 um2
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.145}] [expr {$x + 0.16}] [expr {$y + 0.145}]
+}
+
+# Contact cut centred at (x, y), with Metal1 running 0.05 um past it along
+# $along (x or y) and flush on the other sides; with no $along the caller
+# draws the Metal1.
+proc fbs::cut {layer x y {along ""}} {
+    set c 0.08
+    set e [expr {$c + 0.05}]
+    rect $layer [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
+    switch -- $along {
+        "" {}
+        x { rect metal1 [expr {$x - $e}] [expr {$y - $c}] [expr {$x + $e}] [expr {$y + $c}] }
+        y { rect metal1 [expr {$x - $c}] [expr {$y - $e}] [expr {$x + $c}] [expr {$y + $e}] }
+        default { error "cut: along is \"$along\", not x or y" }
+    }
+}
+
+# Hand-placed device rows: diffusion of width w on the NMOS row's bottom or
+# hanging from the PMOS row's top, and a gate column from y1 to y2
+proc fbs::ndiff {x1 x2 w} {
+    variable ndiff_bottom
+    rect ndiff $x1 $ndiff_bottom $x2 [expr {$ndiff_bottom + $w}]
+}
+
+proc fbs::pdiff {x1 x2 w} {
+    variable pgate_top_max
+    rect pdiff $x1 [expr {$pgate_top_max - $w}] $x2 $pgate_top_max
+}
+
+proc fbs::gate {x y1 y2} {
+    variable gate_length
+    rect poly $x $y1 [expr {$x + $gate_length}] $y2
 }
 
 # Column of diffusion contacts at x from y1 to y2 (contact edges), with its

@@ -45,7 +45,7 @@ Besides it the flow uses Magic 8.3, ngspice 45 (for the characteriser,
 char/char.tcl), KLayout, Icarus Verilog 13,
 tclsh 8.6 with tcltest, GNU make and the IHP SG13G2 PDK under
 `$PDK_ROOT`. `make libtest` also needs OpenROAD-flow-scripts under
-`$FLOW_HOME` (/opt/orfs/flow by default), with its OpenROAD and Yosys.
+`$FLOW_HOME`, with its OpenROAD and Yosys.
 `.ci/run` installs what Debian's packages provide (make and tcl,
 which brings tclsh and tcltest) and checks that the EDA tools and the PDK are
 present, failing when one is missing. The EDA tools themselves are expected on the machine, as
