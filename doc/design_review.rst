@@ -14,14 +14,19 @@ while drawing the first cells, from signoff's drc and abutment reports, and
 DR-15 and DR-16 from the encoder bench, DR-17 and DR-18 from the
 characteriser's first runs, DR-19 from signoff's abutment check with more kit
 cells, DR-20 and DR-21 from the first study of ppdec_tg, DR-22 and DR-23 from
-its first drawing, DR-24 from boothenc under its measured load and DR-25 from
-the first routed block. R3-1 to R3-9 come from a third
+its first drawing, DR-24 from boothenc under its measured load, DR-25 from
+the first routed block, and DR-26 and DR-27 from the encoder's redesign and
+the block routed with it. R3-1 to R3-9 come from a third
 review, of the specification's changes to the plan, by a reader who saw only
 the plan, the locked limits and the specification and who worked by reading and
 estimating. R4-1 to R4-12 come from a fourth review, of the Metal4 PP lines
 and the substrate ties of DR-22 and DR-23, by a reader who saw only the plan,
 the locked limits and the two changes and who also worked by reading and
-estimating. Steps are those of the order of work in the
+estimating. R5-1 to R5-6 come from a fifth review, of the encoder's
+redesign and its bench, by a reader who saw only the plan, the locked limits,
+the new schematic and a note of the change with its first schematic figures,
+and who also ran small ngspice benches of their own, with a decoder bit built
+from the plan's description. Steps are those of the order of work in the
 fused-booth-slice architecture.
 
 .. list-table:: Findings
@@ -219,13 +224,16 @@ fused-booth-slice architecture.
        only because taps stand at both sides, and misses the plan's aim of
        every device within about 12 um of a tap. It also leaves no Metal2
        track free over the encoder column.
-     - Not fixed yet: a denser router (two tracks for a net that has both
-       gate and contact pins, or Metal1 links inside a gate) is planned
-       with the next encoder revision. Meanwhile the through-lines over the
-       encoder column run on Metal4 (specification, data tracks), and the PP
-       row's tap after boothenc and its endcap keep LU.a.
-     - signoff drc, which places boothenc between taps; the width is in the
-       pending list as project:boothenc:width
+     - Fixed. boothenc is drawn by hand at 44 sites (21.12 um): the two
+       stage-2 gates of each pair share gate columns, stage 1 and 2 have one
+       contact per source or drain so that Metal1 lanes run along the rows,
+       and Metal2 and Metal3 carry the rest. Every device is within 10.6 um
+       of a side edge, so within 12 um of a tap when taps stand at both
+       sides. The generic row router (tech/rows.tcl) was no longer used and
+       was removed. No Metal2 track is free over the encoder column, so the
+       through-lines stay on Metal4.
+     - signoff drc, lvs, lef (21.12 by 3.78 um) and abutment on every CI
+       run
    * - DR-15
      - high
      - boothenc under its design load on the extracted netlist takes up to
@@ -235,25 +243,28 @@ fused-booth-slice architecture.
        760 ps) cannot be met. The pass-transistor XOR brings a falling
        output only to about 0.5 V before its restore pair finishes it, and
        each stage then takes 60 to 90 ps into its load.
-     - Not fixed in this step. boothenc is re-sized against ppdec_tg's
-       measured input capacitance in step 3, which replaces the assumed
-       design load (nine kit-inverter inputs and 60 um of Metal3, about
-       45 fF), and the XOR stage is reworked then.
-     - encoder bench, whose slowest arrival is the figure encoder.slowest_ps
-       of rows encoder_slowest_typ and encoder_slowest_slow (377.7 and
-       620.0 ps on the 79-site drawing under ppdec_tg's load, 372.5 and
-       609.3 ps under the first load, all listed as misses); the
-       clock-to-PP rows
+     - Redesigned, not met. boothenc is now static CMOS in three stages
+       (NAND2, NOR2 and inverters of the pins, one AOI or OAI gate per
+       select, two-finger drivers). On the bench driven through register
+       stand-ins (R3-1) the old circuit's schematic took 445 ps (typ) and
+       688 ps (slow), the new one's 320 ps and 505 ps, and the new drawing
+       408 ps and 660 ps extracted. The budget of R3-1 is below what any
+       encoder can reach in front of these drivers (DR-26).
+     - encoder bench, rows encoder_slowest_typ and encoder_slowest_slow,
+       both listed as misses; benches/encoder_floor.sp
    * - DR-16
      - high
      - NEG arrives 144 ps (typical) and 239 ps (slow) apart from the selects
        in the worst of the 20 transitions where both switch, and NEG's own
        arrival moves by about 100 ps with the other inputs. At the decoder's
        XOR this is the DR-2 glitch.
-     - Not fixed in this step, for the reason of DR-15: the NEG path is
-       matched again once the selects' final delay is known. The
-       transitions are listed as misses of the glitch row.
-     - encoder bench, stretch row encoder_neg_select_skew; pending rows
+     - Not met. In the new encoder NEG's arrival moves by only 24 ps (typ)
+       over all transitions, but the selects of one transition spread by up
+       to 215 ps among themselves, because a change that passes t, r or b1n
+       comes a gate later than one driven by a pin. b1s sets NEG near the
+       early side of that spread, and the worst NEG-to-select skew is
+       150.6 ps (typ) and 248.8 ps (slow). See R5-2 for the remedy.
+     - encoder bench, stretch row encoder_neg_select_skew; pending row
        project:glitch:encoder_skew
    * - R3-1
      - high
@@ -262,13 +273,15 @@ fused-booth-slice architecture.
        node and part of boothenc's wiring. The odd B bits also feed two
        encoders (B2I1 of row i is B2IM1 of row i+1) and the even bits one,
        so the B register's loads differ.
-     - The encoder is given a budget of about 150 ps typical and 250 ps slow
-       for its slowest output when it is redrawn, and its bench is then
-       driven from the extracted dff4_sc with each B bit's real fan-out. The
-       B loads are balanced like the A loads (specification, A register).
-     - steps 3 and 5; the budget is the rows encoder_slowest_typ and
-       encoder_slowest_slow of our configuration, both listed as misses,
-       and the clock-to-PP rows
+     - Partly fixed. The encoder bench drives each B pin through a stand-in
+       of the register's output stage (an inverter of 0.74 and 1.12 um, then
+       one of sg13g2_dfrbpq_2's Q inverter, 1.48 and 2.24 um) with each
+       bit's real fan-out (a second boothenc over 3.78 um of Metal2 on the
+       odd bits). The odd bits then reach their pins 15 to 20 ps (typ) after
+       B2I. The extracted dff4_sc replaces the stand-in at step 5. The
+       budget of about 150 ps typical and 250 ps slow cannot be met (DR-26).
+     - encoder bench; rows encoder_slowest_typ and encoder_slowest_slow
+       (both listed as misses), and the clock-to-PP rows
    * - R3-2
      - high
      - Bit 0 never switches through the AM path (a[-1] = 0), which is gated
@@ -285,11 +298,10 @@ fused-booth-slice architecture.
        of 3.78 um make about 2100 um2 before any margin, so the area row
        cannot be met. A fifth dff4_sc for the A-register copy would need a
        seventh row (about 2480 um2).
-     - boothenc is redrawn compactly (DR-14), aiming at about 40 sites, and
-       matched A-line buffers are preferred to a fifth dff4_sc unless the
-       register rows are shown to fit.
-     - the area row of signoff spec; pending rows project:boothenc:width and
-       project:review:R2-2
+     - boothenc is 44 sites (DR-14), so a PP row is endcap, 44, tap, 48,
+       tap, 48, tap, 12 and endcap sites. The area row is measured on the
+       macro (step 10), and R2-2 is decided with the register rows (step 5).
+     - the area row of signoff spec; pending row project:review:R2-2
    * - R3-4
      - high
      - The data pins at x = 0.24 + 0.48k lay halfway between the tech LEF's
@@ -307,12 +319,16 @@ fused-booth-slice architecture.
        typical, so on entering a neutral state from 2X the decoder's ZB
        pull-down and its XB-and-Z path can be on together. The plan's list of
        NEG-and-data cases also names 010 to 101, where no select changes.
-     - The encoder bench counts every mid-rail crossing of an output that
-       should hold (glitches, 0 at both corners). Still to add: runs with
-       about 20 ps of skew between the B inputs, the largest excursion of a
-       holding output, and the overlap of Z with ZB per transition, which
-       ppdec_tg must tolerate or the encoder must order.
-     - encoder bench; steps 3 and 9
+     - Figures added. The bench runs an aligned copy and two copies with
+       B2I1 and B2IM1 20 ps either side of B2I, and reports the longest Z-ZB
+       overlap and the largest excursion of a holding output. In the new
+       encoder Z leads ZB when a row leaves 000 or 111, for up to 204 ps
+       (typ) and 330 ps (slow), and Z pulses to 55 % of vdd on 000 to 111
+       in the aligned copy (73 % with B2I1 ahead), because the odd bits
+       reach their pins late. Whether the decoder passes this to PP is
+       decided on the row array (R5-1).
+     - encoder bench (zz_overlap_ps, hold_excursion_pct, glitch counts per
+       copy); the glitch bench at step 9
    * - R3-6
      - medium
      - A ``when`` on the macro's pins cannot name the side state of its
@@ -358,8 +374,10 @@ fused-booth-slice architecture.
        of a pass-transistor XOR through its pass devices. An odd B bit
        feeds two encoders, so its register bit drives close to 100 fF
        before any wiring. Found by the characteriser's first run.
-     - Open: the input load is one of the figures that the encoder's redesign
-       weighs (issue 8), and the register's drive is sized for it at step 5.
+     - Fixed by the new encoder, whose B inputs are gates only. The Liberty
+       at typ_1p20V_25C gives 15.6 fF (B2I1), 16.9 fF (B2I) and 18.8 fF
+       (B2IM1), so an odd B bit with its two encoders carries 34.4 fF before
+       wiring. The register's drive is sized for it at step 5.
      - signoff arcs (pin capacitance, charge over swing, within a factor of
        1.35); the capacitance table of boothenc's datasheet
    * - DR-18
@@ -470,6 +488,44 @@ fused-booth-slice architecture.
      - The LEF is written with ``lef write -pinonly``: only the labelled pin
        shape is the PIN and the rest of the net is an obstruction.
      - signoff routed and lef on every CI run (make test builds libtest)
+   * - DR-26
+     - high
+     - The encoder budget of R3-1 (150 ps typical, 250 ps slow) is below
+       what any encoder can reach in front of boothenc's two-finger
+       drivers. From the register stand-in into the X load, the driver
+       alone on the pin takes 82 and 104 ps (typ, fall and rise), an
+       inverter and the driver 147 and 162 ps, and two inverters and the
+       driver 175 and 194 ps (279 and 307 ps slow). X needs at least three
+       stages when the encoder sees only the true B bits. Six two-finger
+       drivers already take 12 of 37 gate columns within 44 sites.
+     - Not fixed. The rows stay listed as misses. The clock-to-PP rows
+       cannot be met with the encoder between the register and the
+       decoders, and the remedy is decided before dff4_sc is drawn (R5-3).
+     - benches/encoder_floor.sp (the one-stage figure agrees within 3 % with
+       the kit's sg13g2_inv_2 table scaled by hand); rows
+       encoder_slowest_typ and encoder_slowest_slow
+   * - DR-27
+     - high
+     - blocks/libtest failed in global routing: no access point for
+       boothenc's B2I1 (DRT-0073) in either instance. The pin stood on data
+       track 8, 0.9 um long, with zbi's Metal2 jog above it, b1n's Metal2
+       below it and its own Metal3 track over it, which the pin-only LEF of
+       DR-25 shows as an obstruction. With B2I1 moved, detailed routing kept
+       five Metal2 shorts at B2IM1 (track 15) through 43 rounds, since every
+       Metal3 track crosses it and other nets' Metal2 closes it off at the
+       top and bottom.
+     - Not fixed. The router wants a Via1 or Via2 on the pin itself, so a
+       pin open to an edge in Metal2 alone is not enough (B2IM1 on track
+       11, open to the bottom edge, had no access point). B2I1 and B2IM1
+       now stand on data tracks 1 and 2 at the left edge, where the Metal3
+       runs end. Both B2I1 and enc0's B2IM1 are reached, but B2I1's own
+       Metal3 track crosses B2IM1, which leaves a Metal3 window of only
+       0.44 um on it, and enc1's row puts no platform Metal3 track in it.
+       A second B2IM1 port on track 15 gave a LEF piece outside every PIN
+       and OBS in signoff's lef check. The left edge is to be redrawn with
+       a window that holds a track in every row.
+     - make libtest and signoff routed on every CI run; pending row
+       fused_booth_slice:routed
    * - R4-1
      - high
      - The decoder is the same cell in every row, so its PP pin has the same
@@ -559,3 +615,81 @@ fused-booth-slice architecture.
      - The specification governs where it differs from the plan and gives
        each change with its reason. ppdec_split takes the same pins.
      - none; ppdec_split is drawn in step 8
+   * - R5-1
+     - high
+     - Complementary controls come from gates of unequal depth and switch
+       make-before-break: X and XB are both high for up to 92 ps typical and
+       146 ps slow, Z and ZB for up to 99 and 157 ps (the reviewer's
+       schematic bench; 204 and 330 ps on the extracted drawing). A decoder
+       bit then has a[j] against a[j-1] or a path against the ZB pull-down,
+       and holding outputs pulse even with aligned inputs (Z to 21 % of vdd
+       on 000 to 111 in the reviewer's bench, 55 % on ours). The reviewer
+       recommends rejecting the circuit.
+     - Open. The 44-site circuit is kept as the library's boothenc, because
+       it is faster, narrower and lighter on the register than the one it
+       replaces, and every one of these overlaps goes away if the register
+       holds the controls (R5-3). The row array's glitch bench decides
+       whether ppdec_tg tolerates them.
+     - encoder bench (zz_overlap_ps, hold_excursion_pct); X-XB overlap is
+       not yet a figure (R5-5); the glitch bench at step 9
+   * - R5-2
+     - high
+     - NEG has two stages and NEGB three, so NEGB lags NEG by 78 ps typical
+       and 123 ps slow whatever b1s's size, and NEG leads the last select of
+       a transition by up to 123 and 203 ps. With a decoder bit built from
+       the plan's description, the reviewer counted extra PP crossings in 4
+       to 9 of 224 glitch cases, against the locked limit of 0.
+     - Open, with R5-1 and R5-3: controls that leave matched register
+       outputs arrive together by construction.
+     - the glitch bench on the row array (step 9); encoder bench
+       (neg_select_skew_ps)
+   * - R5-3
+     - high
+     - The clock-to-PP rows are out of reach with the encoder between the
+       register and the decoders, and the slow row binds: our paths slow
+       down by about 1.6 from typ_1p20V_25C to slow_1p08V_125C, against 1.46
+       between the rows (760 over 520 ps). R3-1's split sums to 510 to
+       590 ps typical already, and about 830 to 950 ps slow.
+     - Open, decided before dff4_sc is drawn (step 5). The reviewer
+       recommends that the register hold the encoded controls (NEG, X, Z
+       and matched complements from each flip-flop) instead of B, which in
+       a sketch brought every control 131 to 166 ps (typ) and 210 to 256 ps
+       (slow) after the register stand-in's input, against 419 and 662 ps
+       with the encoder. That costs 4 to 16 more register bits against the
+       area and energy rows, and a longer setup arc on B. A clock-to-PP path
+       bench is to confirm it first.
+     - a path bench from CLK through the register, driver and one decoder
+       bit to 5 fF, at both corners; the clock-to-PP rows
+   * - R5-4
+     - medium
+     - The floor argument first rested on one- and two-stage figures, while
+       a select needs three, and it let the present circuit's 320 ps read as
+       the floor. A three-stage inverter chain into the same driver takes
+       162 ps typical and 258 ps slow in the reviewer's sizing, so the
+       circuit is about 160 ps (schematic) above the floor.
+     - Fixed in the specification: benches/encoder_floor.sp has a
+       three-stage path, and the text gives the circuit's distance from it
+       and limits the claim to an encoder that sees only the true B bits.
+     - benches/encoder_floor.sp
+   * - R5-5
+     - medium
+     - The bench measures from the encoder's B pins, so the stand-in's delay
+       into the encoder's own pin load (about 100 ps typical against 68 ps
+       into one driver gate) is charged to no budget. Its skewed copies move
+       b(2i+1) and b(2i-1) against b(2i) together, while the macro's own
+       skew is odd bits against even bits. It reports no X-XB or NEG-NEGB
+       overlap and mixes skew-made intermediate states with hazards.
+     - Open. The bench gains a figure from the stand-in's input, copies with
+       the odd bits late against the even ones, X-XB and NEG-NEGB figures,
+       and aligned-input excursions apart, together with the path bench of
+       R5-3.
+     - encoder bench
+   * - R5-6
+     - low
+     - The plan's text on the encoder (DR-1 and DR-2 notes, Z from an
+       inverter) no longer matched the circuit.
+     - Fixed in the specification (boothenc): every output is an inverter
+       output, Z is the inverter of zbi, and NEG and NEGB are matched by
+       sizing rather than stage count. The fault list keeps the Z inverter
+       cut, which still fails lvs.
+     - signoff faults (boothenc_z_cut)

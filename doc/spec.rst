@@ -337,7 +337,7 @@ need two poly contacts in most gate columns and every control needs its own
 Metal2 drop from its Metal3 track (design review DR-22). Metal4 is free over
 the decoder columns, and the encoder column already passes B and NEG on it.
 
-boothenc wires its own stages on Metal2 risers and Metal3 tracks across its
+boothenc wires its own stages on Metal1 lanes, Metal2 and Metal3 across its
 whole width (see `boothenc`_), so it keeps no Metal2 track free. The B bits of
 the rows above and the NEG outputs of the rows below therefore pass over the
 encoder column on Metal4, and the control straps of a row start at
@@ -361,7 +361,9 @@ blocks/libtest, built with ``make libtest``, places two boothenc and eight
 ppdec_tg beside kit flip-flops and XORs, and the router's pin access finds
 access points for every pin (none without), with vias set off the track and
 short Metal2 jogs across it into the pin. Detailed routing ends with no
-violation. The block therefore keeps the platform's tracks.
+violation. The block therefore keeps the platform's tracks. That run placed
+the 79-site boothenc; with the 44-site drawing the block stops in global
+routing at one B pin (see `boothenc`_ and design review DR-27).
 blocks/libtest/make_tracks.tcl puts Metal1 to Metal5 on the template's grid
 instead; a run with it as MAKE_TRACKS also routes with no violation, but pin
 access takes about 6 minutes in each of the two routing steps, against under
@@ -377,10 +379,11 @@ PIN and the rest of the net is an obstruction (design review DR-25). The
 block then passes signoff's routed check (doc/reports/libtest.txt).
 
 A block that places boothenc cannot hold a tap every 4 decoder bits in every
-row, since boothenc is 79 sites wide. blocks/libtest/tapcell.tcl places our tap
+row, since boothenc is 44 sites wide. blocks/libtest/tapcell.tcl places our tap
 at both ends of every row and in a checkerboard 41 sites apart: each row has a
 tap every 82 sites, so boothenc fits between two taps of its row, and the row
-that shares its NWell has a tap halfway between them. The kit's cells keep
+that shares its NWell has a tap halfway between them. The tapcell script was
+set up for the 79-site boothenc and has not been tightened since. The kit's cells keep
 their own ties. The deck's LU rules find no error on the routed block.
 
 
@@ -594,19 +597,88 @@ boothenc
      - layer
    * - B2I1, B2I, B2IM1
      - input
-     - Metal2 (b(2i+1), b(2i), b(2i-1))
+     - Metal2 (b(2i+1), b(2i), b(2i-1)): B2I1 on data track 1 (x = 0.48 um)
+       from y = 1.40 to 3.40 um, B2IM1 on data track 2 (x = 0.96 um) from
+       1.30 to 2.80 um, B2I on data track 11 (x = 5.28 um) from 2.12 to
+       3.05 um
    * - NEG, NEGB, X, XB, Z, ZB
      - output
-     - Metal3, each on its control track
+     - Metal3, each on its control track, from its driver to x = 21.00 um
+       (NEG from 14.50, NEGB 15.52, X 16.73, Z 17.76, ZB 18.79, XB 19.83)
    * - VDD, VSS
      - supply
      - Metal1 rails
 
 NEGB is provided because the decoder's full-swing XOR takes both polarities of
-NEG. X comes from a non-full-swing XOR and is restored to full swing by
-inverters sized for the row (DR-1). Z comes from an inverter after ZB. NEG
-passes through as many stages as X and Z, with the same drive, so that NEG and
-the selected data reach the decoder's XOR together (DR-2).
+NEG. boothenc is static CMOS, and every select passes three stages. Below, b1,
+b0 and bm stand for B2I1, B2I and B2IM1.
+
+.. list-table:: boothenc's stages
+   :header-rows: 1
+   :widths: 10 90
+
+   * - stage
+     - nets
+   * - 1
+     - t = NAND(b0, bm), r = NOR(b0, bm), and two inverters of b1: b1n for
+       the logic and a smaller b1s for the NEG path
+   * - 2
+     - xn = NOT((b0 + bm) t), the XNOR, and xr = NOT(b0 bm + r), the XOR;
+       zbi = NOT((b1 + b0 + bm)(b1n + t)), which is 1 when the three bits are
+       equal; zi = NOT(b1 b0 bm + b1n r); b1r = NOT b1s
+   * - 3
+     - two-finger inverters (1.80 um NMOS, 2.48 um PMOS): X from xn, XB from
+       xr, Z from zbi, ZB from zi, NEG from b1s and NEGB from b1r
+
+Every output is therefore a full-swing inverter output (DR-1), and Z comes
+from the inverter of zbi. NEG passes two stages and NEGB three. Their timing
+against the selects is set by the size of b1s (0.40 um NMOS, 0.48 um PMOS),
+not by the number of stages, because NEG = b(2i+1) needs an even number of
+inversions and the selects an odd one after stage 1. The stage-1 gates load
+each B pin with a few gates only, so that the register drives the encoder
+quickly (R3-1); the earlier non-full-swing XOR passed the B pins straight
+into its outputs and presented 27 to 48 fF (DR-17).
+
+The widths were set on the schematic under the encoder bench (see
+`Encoder bench`_), with estimated wiring, by changing one gate's widths at a
+time by a quarter either way and keeping what lowered the slowest arrival
+plus 0.3 times the NEG-to-select skew. The search moved three widths (t's
+PMOS to 0.56 um, b1s's PMOS to 0.48 um and xn's PMOS to 0.99 um) and gained
+4 ps on the slowest arrival and 20 ps on the skew, so the sizing is close to
+flat there.
+
+The drawing is 44 sites (21.12 um) and holds 58 devices in 37 gate columns.
+Most gate columns carry an NMOS and a PMOS of the same input. The two stage-2
+gates of each pair share columns the other way round: xn's NMOS with xr's
+PMOS and xr's NMOS with xn's PMOS, and zi's NMOS with zbi's PMOS and zbi's
+NMOS with zi's PMOS, so that the series devices of both share uncontacted
+nodes. The t and r devices of the X pair stand alone at the cell's edges,
+where n-diffusion needs 0.21 um to the edge against 0.65 um for p-diffusion,
+or over a break in the other row. The stage-1 and stage-2 devices have one
+contact per source or drain, at the outer edge of their row, which leaves
+Metal1 lanes along the inner half of each row for t, r, B2I and the inner
+nodes of the stage-2 gates. Metal2 and Metal3 carry the rest. signoff's pex
+extracts 56.6 fF of wiring, against 74.8 fF in the 79-site drawing. The
+layout has no slack left at 44 sites, so a change that needs more room would
+make it 45.
+
+Every Metal3 track is taken over most of the cell, which leaves a router
+little room to reach a B pin. B2I1 first stood on
+data track 8 and B2IM1 on track 15, each under Metal3 and boxed in by other
+nets' Metal2 above and below. In blocks/libtest the router found no access
+point on B2I1 (DRT-0073), because our LEF shows the rest of a pin's net as
+an obstruction (DR-25), its own Metal3 included, and once B2I1 had moved it
+left five Metal2 shorts at B2IM1 through 43 rounds of detailed routing. A
+B2IM1 pin on track 11 under B2I, open to the bottom edge, had no access point
+either, because the router wants a Via1 or Via2 on the pin itself. B2I1 and
+B2IM1 now stand on data tracks 1 and 2 at the left edge, where the Metal3
+runs end: B2I1 has its Metal3 track run left to it, and B2IM1 joins its own
+via column at x = 1.635 um in Metal2. B2I1 and the B2IM1 of one encoder are
+then reached, but B2I1's Metal3 track crosses B2IM1 and leaves a window of
+0.44 um on it, which the platform's Metal3 tracks miss in the other
+encoder's row. blocks/libtest therefore stops in global routing (design
+review DR-27), signoff's routed check fails, and the row is in the pending
+list until the left edge is redrawn.
 
 boothenc's design load on each control is the row it drives: nine ppdec_tg
 control inputs, each at the pin capacitance of the committed Liberty at
@@ -998,86 +1070,157 @@ verdict.
 Encoder bench
 =============
 
-boothenc is built in three stages. Stage 1 has two non-full-swing XOR and
-XNOR pairs of four transistors each (B2I with B2IM1 for X, B2I1 with B2I for
-the ZB detection). Each XNOR pulls its XOR to ground and each XOR lifts its
-XNOR, so the weak level of a pass-transistor output is restored. NEG takes a
-transmission gate held on by a tie pair, and NEGB an inverter. Stage 2 has
-four inverters, ZB as the NOR of the two XORs and Z as the NAND of the two
-XNORs. Stage 3 has six two-finger drivers. Every output therefore passes
-exactly three stages. The cell is 79 sites (37.92 um) wide since the pSD rule
-moved from 0.38 to 0.47 um inside the side edges, and has the substrate ties
-under VSS of every cell. It holds 54 transistors, and `signoff run` extracts
-74.8 fF of wiring from it.
-
 benches/boothenc_load.sp (written by benches/boothenc_load.tcl) walks the
 three inputs through all 56 transitions of the eight encoder states, one state
 a nanosecond, with the design load of each control (see `boothenc`_) on its
-output. Its post-processing
-(benches/boothenc_load_post.tcl) reports every output's level at the end of
-each state and its arrival after each transition, from the input's 50 % point
-to the output's 50 % point. The figures below come from
-`signoff sim signoff/fused_booth_slice.toml encoder --corner CORNER` on the
-79-site drawing with its substrate ties, under the load from ppdec_tg's
-Liberty, on Magic's extracted netlist, and the full output of both corners is
-kept in doc/reports/. Under the first load the slowest arrivals were 372.5 ps
-and 609.3 ps.
+output. Each B input is driven as in the macro, through a stand-in for the
+register's output stage: two inverters, the first of 0.74 um NMOS and
+1.12 um PMOS and the second the size of the kit's sg13g2_dfrbpq_2 Q inverter
+(1.48 um and 2.24 um, drawn in the deck as one device each where the kit uses
+two fingers). Each B bit also has its real fan-out. B2I1 is B2IM1 of the row
+above and B2IM1 is B2I1 of the row below, so both drive a second boothenc
+over one row pitch of Metal2 (3.78 um, 2.54 ohm/um and 0.169 fF/um from the
+ORFS platform's setRC.tcl), while B2I drives this encoder alone. The deck
+holds three copies of the whole set-up: one with the three sources aligned,
+one with B2I1 20 ps ahead of B2I and B2IM1 20 ps behind it, and one the other
+way round. Even the aligned copy has the odd bits 15 to 20 ps late at the
+pins (20 to 30 ps at slow_1p08V_125C), because they carry two encoders.
 
-.. list-table:: boothenc under its design load
+The post-processing (benches/boothenc_load_post.tcl) reports, from the aligned
+copy, every output's level at the end of each state and its arrival after
+each transition, from the B pin's 50 % point to the output's 50 % point. Over
+all three copies it reports the longest time within a state during which Z
+and ZB are both above 50 % of vdd (zz_overlap_ps), which turns on the
+decoder's 2X path and its ZB pull-down together, and the largest excursion
+of an output that should hold, in % of vdd from its rail
+(hold_excursion_pct), with the copy, transition and output that set each.
+Mid-rail crossings beyond the expected ones are counted per copy. The figures
+below come from `signoff sim signoff/fused_booth_slice.toml encoder --corner
+CORNER` on the 44-site drawing (Magic-extracted netlist), and the full output
+of both corners is kept in doc/reports/.
+
+.. list-table:: boothenc under its design load, driven through the register
+   stand-ins
    :header-rows: 1
 
    * - figure
      - typ_1p20V_25C
      - slow_1p08V_125C
-   * - worst level, % of vdd from the rail
-     - 0.00
-     - 0.82
+   * - worst level at the end of a state, % of vdd from the rail
+     - 0.01
+     - 11.93 (ZB after 011 to 000)
    * - NEG arrival, ps
-     - 212 to 316
-     - 343 to 516
+     - 219 to 243
+     - 356 to 391
    * - NEGB arrival, ps
-     - 278 to 360
-     - 455 to 579
+     - 270 to 314
+     - 440 to 505
    * - X arrival, ps
-     - 234 to 321
-     - 385 to 527
+     - 161 to 338
+     - 260 to 543
    * - XB arrival, ps
-     - 279 to 311
-     - 449 to 503
+     - 188 to 389
+     - 305 to 632
    * - Z arrival, ps
-     - 242 to 378
-     - 384 to 620
+     - 127 to 369
+     - 204 to 593
    * - ZB arrival, ps
-     - 233 to 327
-     - 380 to 529
+     - 166 to 408
+     - 268 to 660
    * - worst NEG against X, XB, Z or ZB, ps
-     - 136.1
-     - 227.0
-   * - slowest arrival (encoder.slowest_ps, Z after 001 to 000), ps
-     - 377.7
-     - 620.0
+     - 150.6
+     - 248.8
+   * - slowest arrival (encoder.slowest_ps, ZB after 011 to 000), ps
+     - 407.6
+     - 659.5
+   * - longest Z and ZB overlap, ps (B2I1 ahead, 000 to 011)
+     - 204.1
+     - 329.5
+   * - largest excursion of a holding output, % of vdd (Z, B2I1 ahead, 000
+       to 111)
+     - 73.4
+     - 66.5
+   * - extra mid-rail crossings, aligned / ahead / behind
+     - 2 / 2 / 0
+     - 2 / 2 / 0
 
-Every output settles within 10 % of its rail at both corners, so DR-1 is met.
-DR-2 is not: NEG and the selects arrive more than 10 ps apart in all 20
-transitions where both switch (000 to 100 and back, 000 to 101 and back, 000
-to 110 and back, 111 to 001, 001 to 100 and back, 001 to 111, 111 to 010, 010
-to 100 and back, 010 to 111, 111 to 011, 011 to 101 and back, 011 to 110 and
-back, 011 to 111) at slow_1p08V_125C, and in all but 100 to 010 (5.9 ps) at
-typ_1p20V_25C. These transitions are listed as misses of
-the glitch row in the pending list. NEG's own arrival moves by 100 ps with the
-other two inputs. Its stage-2 inverters are small and drive long Metal3 tracks
-beside the switching select tracks, which we take to be the cause, but that
-has not been simulated apart. The arrivals are also far over the encoder's
-budget, so the clock-to-PP rows cannot be met with this encoder (design review
-DR-15).
+The slowest path is the one into state 000 from 011, where both B2I and
+B2IM1 fall: r rises through the NOR's two series PMOS into about 9 fF of
+wiring, zi then falls through b1n and r in series, and only then does ZB
+rise. At slow_1p08V_125C ZB is still 11.9 % from VDD at the end of that 1 ns
+state, and XB 10.1 % from its rail at the end of one state 001, the two
+level misses of the run (row encoder_levels). The stand-in
+itself takes 80 to 105 ps at typ_1p20V_25C and about 150 ps at
+slow_1p08V_125C from its source to the pin, which the arrivals above leave
+out.
+
+Z leads ZB when a row leaves 000 or 111. zbi falls one stage after the first
+B pin moves, while zi rises only after r or b1n, so for up to 204 ps (typ)
+both Z and ZB are high. The aligned copy also glitches on 000 to 111: the
+odd bits reach their pins later than B2I, the encoder passes briefly through
+a non-neutral state, and Z rises to 54.7 % of vdd before it falls back. With
+B2I1 ahead of the others Z reaches 73.4 %. Whether ppdec_tg passes these
+overlaps and pulses to PP is the glitch bench's question on the row array
+(design review R3-5 and R5-1).
+
+NEG arrives before most selects. Every select change that passes through t,
+r or b1n comes two gates after the pins, while a select change driven by a
+pin directly comes one gate after it, so the selects of one transition
+spread by up to 215 ps among themselves (000 to 101, typ_1p20V_25C; 356 ps at
+slow_1p08V_125C). NEG is set near the early side of
+that spread by the size of b1s. NEG and the selects arrive more than 10 ps
+apart in all 20 transitions where both switch, at both corners, and these are
+listed as misses of the glitch row in the pending list (design review DR-16
+and R5-2).
 
 The bench's slowest arrival, over every output and transition, is the figure
 ``encoder.slowest_ps``. Our own configuration bounds it with the encoder
 budget of R3-1, 150 ps at typ_1p20V_25C (row encoder_slowest_typ) and 250 ps
 at slow_1p08V_125C (row encoder_slowest_slow), and the post-processing prints
-the transition and output that set it.
+the transition and output that set it. Both rows are missed, and the budget
+cannot be met by any encoder in front of these drivers. benches/encoder_floor.sp
+drives the X load (61.5 fF) from the same stand-in through one, two and three
+inverting stages that end in boothenc's two-finger driver:
+
+.. list-table:: Floor of the encoder's delay, B pin to output, fall / rise,
+   ps (benches/encoder_floor.sp)
+   :header-rows: 1
+
+   * - path
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - the driver alone on the pin
+     - 81.8 / 104.1
+     - 131.8 / 165.2
+   * - an inverter, then the driver
+     - 147.3 / 161.5
+     - 232.1 / 257.3
+   * - two inverters, then the driver
+     - 174.5 / 193.6
+     - 279.1 / 306.5
+
+X = b(2i) XOR b(2i-1) needs at least one gate ahead of the inverting stage
+that feeds the driver when the encoder sees only the true B bits, so every
+select passes at least three stages, and the three-stage floor is already
+over the budget at both corners. A wider driver does not help within the
+width, because six outputs of two fingers already take 12 of the 37 gate
+columns. The present circuit is about 210 ps (typ) above that floor, from its
+gate loads and its 55 fF of wiring. The one-stage figure agrees within 3 %
+with the kit's sg13g2_inv_2 Liberty table scaled to the driver's width
+(81.4 ps at the 28 ps pin slew, interpolated by hand).
+
+The clock-to-PP rows (520 ps and 760 ps) were split with 150 ps and 250 ps
+for the encoder. With the encoder at 408 ps and 660 ps they cannot be met,
+and the slow row binds, since the paths here slow down by about 1.6 from
+typ_1p20V_25C to slow_1p08V_125C against the rows' 1.46 (design review DR-26
+and R5-3). The remedy is decided before dff4_sc is drawn (step 5): the
+second review of this change recommends that the register hold the encoded
+controls instead of B, with matched true and complement outputs, so that the
+encoder's delay moves ahead of the clock edge.
 
 The post-processing is tested in tests/tcl/boothenc_load_post.test against
 waveforms whose crossings are known by construction: a 100 ps shift between
-input and output ramps must read as exactly 100.0 ps, and levels of 9.5 and
-10.5 % from a rail must fall on either side of the limit.
+input and output ramps must read as exactly 100.0 ps, levels of 9.5 and
+10.5 % from a rail must fall on either side of the limit, Z lagging ZB by
+30 ps must give exactly 30.0 ps of overlap, and only on transitions into 000
+or 111, and a 0.3 V bump on a holding output must read as 25.00 %.

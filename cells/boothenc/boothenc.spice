@@ -8,24 +8,24 @@
 * stage 1: t = NAND(b0, bm), r = NOR(b0, bm), b1n and b1s = NOT b1
 XMtn1 t B2I tm VSS sg13_lv_nmos w=0.90u l=0.13u
 XMtn2 tm B2IM1 VSS VSS sg13_lv_nmos w=0.90u l=0.13u
-XMtp1 t B2I VDD VDD sg13_lv_pmos w=0.70u l=0.13u
-XMtp2 t B2IM1 VDD VDD sg13_lv_pmos w=0.70u l=0.13u
+XMtp1 t B2I VDD VDD sg13_lv_pmos w=0.56u l=0.13u
+XMtp2 t B2IM1 VDD VDD sg13_lv_pmos w=0.56u l=0.13u
 XMrn1 r B2I VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 XMrn2 r B2IM1 VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 XMrp1 r B2I rm VDD sg13_lv_pmos w=1.24u l=0.13u
 XMrp2 rm B2IM1 VDD VDD sg13_lv_pmos w=1.24u l=0.13u
 XMbn b1n B2I1 VSS VSS sg13_lv_nmos w=0.90u l=0.13u
 XMbp b1n B2I1 VDD VDD sg13_lv_pmos w=1.24u l=0.13u
-XMsn b1s B2I1 VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-XMsp b1s B2I1 VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XMsn b1s B2I1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XMsp b1s B2I1 VDD VDD sg13_lv_pmos w=0.36u l=0.13u
 
 * stage 2: xn = NOT((b0 + bm) t) = b0 XNOR bm
 XMan1 xn B2I an VSS sg13_lv_nmos w=0.90u l=0.13u
 XMan2 xn B2IM1 an VSS sg13_lv_nmos w=0.90u l=0.13u
 XMan3 an t VSS VSS sg13_lv_nmos w=0.90u l=0.13u
-XMap1 xn B2I ap VDD sg13_lv_pmos w=1.24u l=0.13u
-XMap2 ap B2IM1 VDD VDD sg13_lv_pmos w=1.24u l=0.13u
-XMap3 xn t VDD VDD sg13_lv_pmos w=1.24u l=0.13u
+XMap1 xn B2I ap VDD sg13_lv_pmos w=0.99u l=0.13u
+XMap2 ap B2IM1 VDD VDD sg13_lv_pmos w=0.99u l=0.13u
+XMap3 xn t VDD VDD sg13_lv_pmos w=0.99u l=0.13u
 
 * stage 2: xr = NOT(b0 bm + r) = b0 XOR bm
 XMon1 xr B2I on VSS sg13_lv_nmos w=0.90u l=0.13u

@@ -5,9 +5,9 @@ source [file join [file dirname [info script]] .. .. tech template.tcl]
 # Device widths in um, one per gate and row; drivers are two fingers of half
 # the width each.
 array set w {
-    t_n 0.90 t_p 0.70 r_n 0.50 r_p 1.24
-    b1n_n 0.90 b1n_p 1.24 b1s_n 0.40 b1s_p 0.60 b1r_n 0.50 b1r_p 0.70
-    xn_n 0.90 xn_p 1.24 xr_n 0.90 xr_p 1.24
+    t_n 0.90 t_p 0.56 r_n 0.50 r_p 1.24
+    b1n_n 0.90 b1n_p 1.24 b1s_n 0.30 b1s_p 0.36 b1r_n 0.50 b1r_p 0.70
+    xn_n 0.90 xn_p 0.99 xr_n 0.90 xr_p 1.24
     zbi_n 0.90 zbi_p 1.24 zi_n 0.90 zi_p 1.24
     drive_n 1.80 drive_p 2.48
 }
@@ -538,7 +538,7 @@ foreach x {3.975 10.005 12.60} {
     encoder::m2 $x 1.60 $x 2.10
     encoder::via2 $x 5
 }
-encoder::m3 5 3.975 12.60
+encoder::m3 5 0.48 12.60
 foreach x {3.495 10.485} {
     encoder::via1 $x 1.60
     encoder::m2 $x 1.60 $x 1.26
@@ -578,14 +578,16 @@ encoder::via1 19.74 2.30 y x
 encoder::m2 19.74 2.30 19.97 2.30 19.97 1.68
 encoder::via2 19.97 4
 
-# Pins, in the order of the subcircuit line. The B pins stand on the lanes
-# and tracks of their nets.
-fbs::data_pin B2I1 8 1.955 2.83 input
-fbs::rect metal2 3.74 1.955 4.075 2.245
+# Pins, in the order of the subcircuit line. Every Metal3 track is taken
+# over most of the cell, so B2I1 and B2IM1 stand at the left edge, where
+# the Metal3 runs end. B2IM1 joins its own via column at x = 1.635 in
+# Metal2.
+fbs::data_pin B2I1 1 1.40 3.40 input
+encoder::via2 0.48 5
 encoder::via1 5.28 2.31 x y
 fbs::data_pin B2I 11 2.12 3.05 input
-fbs::data_pin B2IM1 15 1.35 2.30 input
-fbs::rect metal2 7.20 1.41 7.455 1.91
+fbs::data_pin B2IM1 2 1.30 2.80 input
+fbs::rect metal2 0.86 1.41 1.78 1.91
 foreach {name x1} {NEG 14.495 NEGB 15.515 X 16.725 XB 19.825 Z 17.755 ZB 18.785} {
     fbs::control_pin $name $x1 [expr {$width - 0.12}] output
 }
