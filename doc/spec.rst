@@ -632,20 +632,27 @@ b0 and bm stand for B2I1, B2I and B2IM1.
 
 Every output is therefore a full-swing inverter output (DR-1), and Z comes
 from the inverter of zbi. NEG passes two stages and NEGB three. Their timing
-against the selects is set by the size of b1s (0.40 um NMOS, 0.48 um PMOS),
+against the selects is set by the size of b1s (0.30 um NMOS, 0.36 um PMOS),
 not by the number of stages, because NEG = b(2i+1) needs an even number of
 inversions and the selects an odd one after stage 1. The stage-1 gates load
 each B pin with a few gates only, so that the register drives the encoder
 quickly (R3-1); the earlier non-full-swing XOR passed the B pins straight
 into its outputs and presented 27 to 48 fF (DR-17).
 
-The widths were set on the schematic under the encoder bench (see
-`Encoder bench`_), with estimated wiring, by changing one gate's widths at a
+The widths were set on the schematic under a single-copy version of the
+encoder bench with the register stand-ins (see `Encoder bench`_), with
+estimated wiring, by changing one gate's widths at a
 time by a quarter either way and keeping what lowered the slowest arrival
 plus 0.3 times the NEG-to-select skew. The search moved three widths (t's
 PMOS to 0.56 um, b1s's PMOS to 0.48 um and xn's PMOS to 0.99 um) and gained
 4 ps on the slowest arrival and 20 ps on the skew, so the sizing is close to
 flat there.
+
+b1s was then made smaller again, to 0.30 and 0.36 um, on the schematic with
+the extracted drawing's wiring added net by net, which delays NEG towards the
+selects: the NEG-to-select skew fell by about 27 ps (typ) in that run and the
+slowest arrival did not move. A wider r NMOS (0.90 um) was tried the same way
+and was 9 ps slower.
 
 The drawing is 44 sites (21.12 um) and holds 58 devices in 37 gate columns.
 Most gate columns carry an NMOS and a PMOS of the same input. The two stage-2
