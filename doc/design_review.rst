@@ -656,10 +656,13 @@ fused-booth-slice architecture.
        a sketch brought every control 131 to 166 ps (typ) and 210 to 256 ps
        (slow) after the register stand-in's input, against 419 and 662 ps
        with the encoder. That costs 4 to 16 more register bits against the
-       area and energy rows, and a longer setup arc on B. A clock-to-PP path
-       bench is to confirm it first.
-     - a path bench from CLK through the register, driver and one decoder
-       bit to 5 fF, at both corners; the clock-to-PP rows
+       area and energy rows, and a longer setup arc on B.
+       benches/clk_to_pp_path.sp, on schematics with kit flip-flops and
+       lumped loads, gives 726 ps (typ) and 1159 ps (slow) for the worst of
+       six transitions with B registered, and 490 and 781 ps with the
+       controls registered: the second meets the typical row and misses the
+       slow one by 21 ps, through the decoder's Z and ZB path.
+     - benches/clk_to_pp_path.sp at both corners; the clock-to-PP rows
    * - R5-4
      - medium
      - The floor argument first rested on one- and two-stage figures, while

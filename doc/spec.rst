@@ -1225,6 +1225,59 @@ second review of this change recommends that the register hold the encoded
 controls instead of B, with matched true and complement outputs, so that the
 encoder's delay moves ahead of the clock edge.
 
+benches/clk_to_pp_path.sp measures both arrangements from a clock stand-in
+(two sg13g2_inv_4) to PP on one bench, with kit sg13g2_dfrbpq_2 flip-flops
+standing in for dff4_sc, each control loaded by eight lumped ppdec_tg pins
+and one real ppdec_tg bit into 5 fF, and no wiring. In A the B bits are
+registered ahead of boothenc, as planned; in B boothenc sits ahead of six
+flip-flops whose Q outputs drive the controls.
+
+.. list-table:: Clock to PP, ps, schematics (benches/clk_to_pp_path.sp)
+   :header-rows: 1
+
+   * - encoder transition
+     - A, typ
+     - B, typ
+     - A, slow
+     - B, slow
+   * - 011 to 000
+     - 726.3
+     - 490.4
+     - 1159.2
+     - 780.8
+   * - 000 to 011
+     - 670.8
+     - 483.3
+     - 1071.6
+     - 777.3
+   * - 000 to 101
+     - 577.9
+     - 418.2
+     - 921.8
+     - 666.7
+   * - 101 to 000
+     - 594.8
+     - 396.3
+     - 940.9
+     - 633.7
+   * - 000 to 100
+     - 585.0
+     - 414.8
+     - 932.6
+     - 661.0
+   * - 100 to 000
+     - 593.9
+     - 396.3
+     - 939.8
+     - 633.6
+
+A misses both rows by 150 to 400 ps. B meets 520 ps at typ_1p20V_25C and
+misses 760 ps at slow_1p08V_125C by 17 to 21 ps, on the two transitions
+through Z and ZB, where the decoder takes 304 to 338 ps (slow) from its last
+control to PP against 80 to 205 ps for the others. The clock stand-in is
+loaded by three or six flip-flops only, so its figures are optimistic, and
+setup at the flip-flops was not checked. Only these six transitions ran.
+
 The post-processing is tested in tests/tcl/boothenc_load_post.test against
 waveforms whose crossings are known by construction: a 100 ps shift between
 input and output ramps must read as exactly 100.0 ps, levels of 9.5 and
