@@ -265,11 +265,6 @@ proc encoder::m3 {track x1 x2} {
     fbs::wire metal3 $x1 $y $x2 $y
 }
 
-# Via1 whose Metal1 and Metal2 pads stretch along $m1 and $m2
-proc encoder::via1 {x y {m1 y} {m2 y}} {
-    fbs::via via1 $x $y $m1 $m2
-}
-
 proc encoder::via2 {x track} {
     fbs::via via2 $x [fbs::track_y $track] y x
 }
@@ -277,6 +272,15 @@ proc encoder::via2 {x track} {
 # Metal2 patch of 0.29 um width from y1 to y2, for M2.d around short stacks
 proc encoder::patch {x y1 y2} {
     fbs::rect metal2 [expr {$x - 0.145}] $y1 [expr {$x + 0.145}] $y2
+}
+
+# Contact at (x, y) up to Metal3 track $track: Via1 with its Metal2 pad
+# along $m2, Metal2 to the track, Via2, and a patch from p1 to p2
+proc encoder::stack {x y track p1 p2 {m2 y}} {
+    fbs::via via1 $x $y y $m2
+    m2 $x $y $x [fbs::track_y $track]
+    via2 $x $track
+    patch $x $p1 $p2
 }
 
 # Signal straps of stage 1 and 2: wide enough for M1.d around one contact
@@ -420,24 +424,19 @@ fbs::rect metal1 [expr {$xr_end - 0.08}] 0.50 [expr {$xr_end + 0.08}] 1.10
 
 # Internal nodes
 foreach x {0.87 1.89} {
-    encoder::via1 $x 0.68 y x
-    encoder::via2 $x 2
-    encoder::patch $x 0.58 1.08
+    encoder::stack $x 0.68 2 0.58 1.08 x
 }
 encoder::m3 2 0.87 1.89
 foreach x {9.295 10.315 11.58} {
-    encoder::via1 $x 0.68 y x
+    fbs::via via1 $x 0.68 y x
     encoder::m2 $x 0.68 $x 0.23
 }
 encoder::m2 9.295 0.23 11.58 0.23
 
 # xn: NMOS of XA on track 1, PMOS of XB over the top of the cell and down
 # to track 4 at the t contact of ZB; both meet track 3 at the inverters
-encoder::via1 1.38 0.68 y x
-encoder::m2 1.38 0.68 1.38 0.42
-encoder::via2 1.38 1
-encoder::patch 1.38 0.275 0.78
-encoder::via1 5.925 3.14 y x
+encoder::stack 1.38 0.68 1 0.275 0.78 x
+fbs::via via1 5.925 3.14 y x
 encoder::m2 5.925 3.14 5.925 3.55 10.965 3.55 10.965 1.68
 encoder::via2 10.965 4
 encoder::m3 4 10.965 13.05
@@ -447,17 +446,14 @@ encoder::m2 13.05 0.42 13.05 1.68
 encoder::via2 13.05 3
 encoder::via2 13.05 4
 encoder::m3 3 13.05 16.31
-encoder::via2 16.31 3
-encoder::m2 16.31 1.26 16.31 1.60
-encoder::via1 16.31 1.60
-encoder::patch 16.31 1.115 1.745
+encoder::stack 16.31 1.60 3 1.115 1.745
 
 # xr: track 6, down to track 4 over the NEGB driver, and on to the lone r
 # NMOS at the right edge under the XB output
-encoder::via1 1.38 3.14 y x
+fbs::via via1 1.38 3.14 y x
 encoder::m2 1.38 3.14 1.38 2.52
 encoder::via2 1.38 6
-encoder::via1 5.925 0.68 y x
+fbs::via via1 5.925 0.68 y x
 encoder::m2 5.925 0.68 5.925 2.52
 encoder::via2 5.925 6
 encoder::m3 6 1.38 15.85
@@ -466,35 +462,29 @@ encoder::m2 15.85 2.52 15.85 1.68
 encoder::via2 15.85 4
 encoder::m3 4 15.85 19.37
 encoder::via2 19.37 4
-encoder::via1 19.37 1.60
+fbs::via via1 19.37 1.60
 encoder::m2 19.37 1.68 19.37 1.00 $xr_end 1.00 $xr_end 0.90
-encoder::via1 $xr_end 0.90
+fbs::via via1 $xr_end 0.90
 
 # zi: ZA's NMOS crosses at the B2I contact, ZB's PMOS on track 7
-encoder::via1 3.665 0.68 y x
+fbs::via via1 3.665 0.68 y x
 encoder::m2 3.665 0.68 4.455 0.68 4.455 2.94
 encoder::via2 4.455 7
 foreach x {8.785 9.805} {
-    encoder::via1 $x 3.14 y x
-    encoder::m2 $x 3.14 $x 2.94
-    encoder::via2 $x 7
-    encoder::patch $x 2.74 3.24
+    encoder::stack $x 3.14 7 2.74 3.24 x
 }
 encoder::m3 7 4.455 18.35
 encoder::via2 18.35 7
 encoder::m2 18.35 2.94 18.35 1.60
-encoder::via1 18.35 1.60
+fbs::via via1 18.35 1.60
 
 # zbi: ZA's PMOS crosses at ZA's t contact, ZB's NMOS on track 2, then
 # track 5 from the inverters on
-encoder::via1 3.665 3.14 y x
+fbs::via via1 3.665 3.14 y x
 encoder::m2 3.665 3.14 3.015 3.14 3.015 0.84
 encoder::via2 3.015 2
 foreach x {8.785 9.805} {
-    encoder::via1 $x 0.68 y x
-    encoder::m2 $x 0.68 $x 0.84
-    encoder::via2 $x 2
-    encoder::patch $x 0.58 1.08
+    encoder::stack $x 0.68 2 0.58 1.08 x
 }
 encoder::m3 2 3.015 13.46
 encoder::via2 13.46 2
@@ -503,78 +493,66 @@ encoder::via2 13.46 5
 encoder::m3 5 13.46 17.33
 encoder::via2 17.33 5
 encoder::m2 17.33 2.10 17.33 1.60
-encoder::via1 17.33 1.60
+fbs::via via1 17.33 1.60
 
 # r: the upper PMOS lane from XA to S2, S1's NMOS below the NMOS row, and
 # track 8 to ZB and to the lone NMOS at the right edge
-encoder::via1 2.145 1.60
+fbs::via via1 2.145 1.60
 encoder::m2 2.145 1.60 2.145 2.30 2.40 2.30 2.40 3.36
-encoder::via1 2.40 2.705 x y
+fbs::via via1 2.40 2.705 x y
 encoder::via2 2.40 8
 encoder::m3 8 2.40 20.505
 foreach {x y} {11.685 1.84 20.505 1.60} {
     encoder::via2 $x 8
     encoder::m2 $x 3.36 $x $y
-    encoder::via1 $x $y
+    fbs::via via1 $x $y
 }
-encoder::via1 6.945 0.60 y y
+fbs::via via1 6.945 0.60 y y
 encoder::m2 6.945 0.60 6.945 0.23 8.02 0.23 8.02 2.71
-encoder::via1 8.02 2.705 x y
+fbs::via via1 8.02 2.705 x y
 
 # t: S1's PMOS down to the NMOS lane
-encoder::via1 6.945 3.14 y x
+fbs::via via1 6.945 3.14 y x
 encoder::m2 6.945 3.14 6.69 3.14 6.69 1.11
-encoder::via1 6.69 1.11 x y
+fbs::via via1 6.69 1.11 x y
 
 # B inputs: B2IM1 on track 4, B2I1 on track 5, b1n on track 3
 foreach x {1.635 5.105 7.455 9.525} {
-    encoder::via1 $x 1.60
-    encoder::via2 $x 4
-    encoder::patch $x 1.41 1.91
+    encoder::stack $x 1.60 4 1.41 1.91
 }
 encoder::m3 4 1.635 9.525
 foreach x {3.975 10.005 12.60} {
-    encoder::via1 $x 1.60
+    fbs::via via1 $x 1.60
     encoder::m2 $x 1.60 $x 2.10
     encoder::via2 $x 5
 }
 encoder::m3 5 0.48 12.60
 foreach x {3.495 10.485} {
-    encoder::via1 $x 1.60
-    encoder::m2 $x 1.60 $x 1.26
-    encoder::via2 $x 3
-    encoder::patch $x 1.115 1.745
+    encoder::stack $x 1.60 3 1.115 1.745
 }
-encoder::via1 12.09 1.26
-encoder::via2 12.09 3
-encoder::patch 12.09 1.01 1.51
+encoder::stack 12.09 1.26 3 1.01 1.51
 encoder::m3 3 3.495 12.09
 
 # b1s and b1r to the NEG and NEGB drivers
-encoder::via1 13.11 2.56 y x
+fbs::via via1 13.11 2.56 y x
 encoder::m2 13.11 2.56 14.13 2.56 14.13 1.60
-encoder::via1 14.13 1.60
-encoder::via1 13.62 3.00 y x
+fbs::via via1 14.13 1.60
+fbs::via via1 13.62 3.00 y x
 encoder::m2 13.62 3.00 15.29 3.00 15.29 1.60
-encoder::via1 15.29 1.60
+fbs::via via1 15.29 1.60
 
 # Outputs to their control tracks, clear of the next driver's input
-encoder::via1 14.64 0.70
-encoder::m2 14.64 0.70 14.64 0.42
-encoder::via2 14.64 1
-encoder::patch 14.64 0.275 0.845
-encoder::via1 15.66 0.70
-encoder::via2 15.66 2
-encoder::patch 15.66 0.49 0.99
-encoder::via1 16.68 0.70 y x
+encoder::stack 14.64 0.70 1 0.275 0.845
+encoder::stack 15.66 0.70 2 0.49 0.99
+fbs::via via1 16.68 0.70 y x
 encoder::m2 16.68 0.70 16.87 0.70 16.87 1.26
 encoder::via2 16.87 3
 foreach {x from track} {17.70 17.90 5 18.72 18.93 6} {
-    encoder::via1 $x 1.00 y x
+    fbs::via via1 $x 1.00 y x
     encoder::m2 $x 1.00 $from 1.00 $from [fbs::track_y $track]
     encoder::via2 $from $track
 }
-encoder::via1 19.74 2.30 y x
+fbs::via via1 19.74 2.30 y x
 encoder::m2 19.74 2.30 19.97 2.30 19.97 1.68
 encoder::via2 19.97 4
 
@@ -584,7 +562,7 @@ encoder::via2 19.97 4
 # Metal2.
 fbs::data_pin B2I1 1 1.40 3.40 input
 encoder::via2 0.48 5
-encoder::via1 5.28 2.31 x y
+fbs::via via1 5.28 2.31 x y
 fbs::data_pin B2I 11 2.12 3.05 input
 fbs::data_pin B2IM1 2 1.30 2.80 input
 fbs::rect metal2 0.86 1.41 1.78 1.91
