@@ -224,7 +224,8 @@ fused-booth-slice architecture.
        only because taps stand at both sides, and misses the plan's aim of
        every device within about 12 um of a tap. It also leaves no Metal2
        track free over the encoder column.
-     - Fixed. boothenc is drawn by hand at 44 sites (21.12 um): the two
+     - Fixed. boothenc is placed column by column in its script at 44
+       sites (21.12 um): the two
        stage-2 gates of each pair share gate columns, stage 1 and 2 have one
        contact per source or drain so that Metal1 lanes run along the rows,
        and Metal2 and Metal3 carry the rest. Every device is within 10.6 um
@@ -502,7 +503,7 @@ fused-booth-slice architecture.
        cannot be met with the encoder between the register and the
        decoders, and the remedy is decided before dff4_sc is drawn (R5-3).
      - benches/encoder_floor.sp (the one-stage figure agrees within 3 % with
-       the kit's sg13g2_inv_2 table scaled by hand); rows
+       the kit's sg13g2_inv_2 table scaled to the driver's width); rows
        encoder_slowest_typ and encoder_slowest_slow
    * - DR-27
      - high

@@ -1212,9 +1212,9 @@ select passes at least three stages, and the three-stage floor is already
 over the budget at both corners. A wider driver does not help within the
 width, because six outputs of two fingers already take 12 of the 37 gate
 columns. The present circuit is about 210 ps (typ) above that floor, from its
-gate loads and its 55 fF of wiring. The one-stage figure agrees within 3 %
+gate loads and its 57 fF of wiring. The one-stage figure agrees within 3 %
 with the kit's sg13g2_inv_2 Liberty table scaled to the driver's width
-(81.4 ps at the 28 ps pin slew, interpolated by hand).
+(81.4 ps at the 28 ps pin slew, interpolated linearly in the table).
 
 The clock-to-PP rows (520 ps and 760 ps) were split with 150 ps and 250 ps
 for the encoder. With the encoder at 408 ps and 660 ps they cannot be met,

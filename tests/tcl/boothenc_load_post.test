@@ -260,7 +260,7 @@ test post-2.5 {a missing supply figure fails} -setup {
 # and end between samples, so that each edge is a 5 ps ramp centred on the
 # tweak's bound.
 
-test post-3.1 {the Z-ZB overlap is Z's lag behind ZB, by hand} -body {
+test post-3.1 {the Z-ZB overlap is Z's lag behind ZB, as worked out from the ramps} -body {
     # On 001>000 ZB rises from 1200 ps and Z falls from 1230 ps, both over
     # 66.7 ps, so ZB is past 0.6 V at 1233.35 ps and Z until 1263.35 ps: 30 ps.
     # The same holds in every transition into 000 or 111 from another state.
@@ -302,7 +302,7 @@ test post-3.4 {the worst overlap is the larger of two transitions, in either ord
     set result
 } -result {55.0 001>000 55.0 010>000}
 
-test post-3.5 {the excursion of a holding output is its distance from the rail, by hand} -body {
+test post-3.5 {the excursion of a holding output is its distance from the rail, as worked out from the bump} -body {
     # X holds low through 000>011; 0.3 V is 25 % of 1.2 V
     set rows [synthetic 1.2 100e-12 {{X 3097.5e-12 3122.5e-12 0.3}}]
     set r [fbs::encbench::analyse $rows 1.2 600e-12 500e-12]
