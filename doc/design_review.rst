@@ -17,7 +17,8 @@ cells, DR-20 and DR-21 from the first study of ppdec_tg, DR-22 and DR-23 from
 its first drawing, DR-24 from boothenc under its measured load, DR-25 from
 the first routed block, and DR-26 and DR-27 from the encoder's redesign and
 the block routed with it, DR-28 from the first runs of the register's
-skew bench, and DR-29 from the block routed with the register. R3-1 to
+skew bench, DR-29 from the block routed with the register, and DR-30 from
+a study of the landed cells' loads, arcs and assembled rows. R3-1 to
 R3-9 come from a third review, of the specification's changes to the plan,
 by a reader who saw only the plan, the locked limits and the specification
 and who worked by reading and
@@ -382,7 +383,9 @@ in the fused-booth-slice architecture.
      - low
      - The widest tapless cells (boothenc now, dff4_sc later) hold LU.a
        only because a tap stands at each side, and the energy limit (1200 fJ)
-       has little margin by a rough estimate of about 1.1 pJ.
+       had little margin by a rough estimate of about 1.1 pJ. That estimate
+       is already exceeded: the landed cells assembled as the four rows miss
+       the energy row at both corners.
      - Open: ties under the rails inside leaf cells would remove the tap
        cells and the latch-up margin problem, at the cost of the template's
        tapless rule. Energy is measured on the row array first.
@@ -448,8 +451,9 @@ in the fused-booth-slice architecture.
      - ppdec_tg's A and AM inputs present 17.7 and 18.2 fF (typ_1p20V_25C,
        schematic), because each drives the mux node, the 2X path and the
        XOR through pass gates. With eight decoder inputs on an A line, each
-       A register output drives about 140 fF before wiring, where the kit's
-       mux2_1 input presents 2.8 fF. Found by the sizing bench
+       A register output would drive about 140 fF before wiring if all eight
+       pass gates conducted, and at most four ever do. The kit's mux2_1
+       input presents 2.8 fF. Found by the sizing bench
        benches/ppdec_tg_sizing.sp, whose delays at 5 fF (A to PP 153.7 ps
        against 232.6 ps for mux2_1 into xor2_1, typ_1p20V_25C) leave out
        the driver of that load.
@@ -600,6 +604,13 @@ in the fused-booth-slice architecture.
        its own straps and LEF must keep the platform's stacks off its
        column lines (R6-7).
      - make libtest and signoff routed on every CI run (doc/reports/libtest.txt)
+   * - DR-30
+     - high
+     - ppdec_tg's A and AM load holds only with the gate on; OpenSTA drops
+       XB arcs with A or AM tied; the assembled landed cells miss energy and
+       bit spread.
+     - Stated in the specification; open.
+     - pending rows (steps 10, 11, 13)
    * - R4-1
      - high
      - The decoder is the same cell in every row, so its PP pin has the same
@@ -778,7 +789,8 @@ in the fused-booth-slice architecture.
      - signoff faults (boothenc_z_cut)
    * - R6-1
      - high
-     - dff4_sc's extracted CLK-to-Q under the A-line load is 366.8 ps
+     - dff4_sc's extracted CLK-to-Q under the skew bench's lumped 126.9 fF,
+       which is heavier than the A line in every encoder state, is 366.8 ps
        typical and 586.6 ps slow, which leaves 153 ps of the 520 ps row and
        173 ps of the 760 ps row for clkspine and the decoder, and the Q
        edges take 247 ps (tt) and 385 ps (ss) from 20 to 80 %. In the
@@ -786,18 +798,19 @@ in the fused-booth-slice architecture.
        inverter of twice the size brought CLK-to-Q from 352 to 298 ps (tt)
        and from 560 to 472 ps (ss) at no clock energy.
      - Open. The Q driver's size is set with the clock-to-PP estimate from
-       ppdec_tg's Liberty and a clkspine estimate, together with R5-3,
+       ppdec_tg's Liberty, whose A and AM figures hold only while the pass
+       gate conducts, and a clkspine estimate, together with R5-3,
        before the macro (step 10). Two dff4_sc of up to 78 sites still fit
        a row of 162.
      - pending row project:review:R6-1; the clock-to-PP rows (step 11)
    * - R6-2
      - high
      - CLK-to-Q grows by 1.26 ps per fF (tt) and 2.0 ps per fF (ss) at the
-       A-line load, so about 4 fF more on one A bit uses the 8 ps bit spread
-       at slow and 1.5 fF the 3 ps skew. In the register rows the Q pins and
-       the columns they feed stand apart by 1.4 to 16 um, risers cross up to
-       two register rows, and the a[7] copy comes from another dff4_sc on
-       another clkspine branch.
+       skew bench's lumped load, so about 4 fF more on one A bit uses the 8 ps
+       bit spread at slow and 1.5 fF the 3 ps skew. In the register rows the Q
+       pins and the columns they feed stand apart by 1.4 to 16 um, risers
+       cross up to two register rows, and the a[7] copy comes from another
+       dff4_sc on another clkspine branch.
      - Open, for the macro's assembly (step 10): matched Q routes (jogs and
        risers) or dummy metal, a[0] to a[7] in the register row next to PP
        row 0, the copy's route in its matched load, and the skew between
@@ -819,8 +832,11 @@ in the fused-booth-slice architecture.
      - The register alone takes about 830 fJ of the 1200 fJ per operation,
        from the datasheet's clock energy of five dff4_sc (379 fJ) and a Q
        toggle into the A-line load of 113 fJ for eight A bits toggling half
-       the time (452 fJ). ppdec_tg's A pin (15.09 fF) is 95 % of each A
-       line's load.
+       the time (452 fJ). It takes all eight A pins on a line at ppdec_tg's
+       Liberty figure (15.09 fF each, 95 % of the line's load), while at
+       most four conduct at once. The estimate is already exceeded: the
+       landed cells assembled as the four rows miss the energy row at both
+       corners.
      - Open. An energy budget from the Liberty figures is made before the
        macro (step 10), with ppdec_tg's A-pin capacitance and the fifth
        dff4_sc as its first items.

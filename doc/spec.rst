@@ -584,13 +584,16 @@ row measures the GDS bounding box instead, 6.24 um, because the NWell runs
 pending list with a tool reason and verify/pitch.tcl checks the LEF SIZE in
 `make test`.
 
-signoff's pex extracts 15.2 fF of wiring in the cell. The control pins
-present 4.8 to 7.0 fF at typ_1p20V_25C, much more than their gates, because
-each Metal3 pin runs the whole cell width beside two other control tracks
-and the characterisation holds those at their levels. The A and AM inputs
-present 15.1 and 15.4 fF, since they drive the mux node through the pass
-gates (DR-21). The datasheet (doc/cells/ppdec_tg.rst) gives the delays and
-energies from the Liberty at both corners.
+signoff's pex extracts 15.2 fF of wiring in the cell. The control pins present
+4.8 to 7.0 fF at typ_1p20V_25C, much more than their gates, because each
+Metal3 pin runs the whole cell width beside two other control tracks and the
+characterisation holds those at their levels. The A and AM inputs present 15.1
+and 15.4 fF while their pass gate conducts, since they drive the mux node
+through it (DR-21). With the gate shut, which is most encoder states, they
+present little more than the pass devices' diffusion. The Liberty leaves those
+states out, so an early analysis over-states the load on a register that
+drives A and AM lines. The datasheet (doc/cells/ppdec_tg.rst) gives the delays
+and energies from the Liberty at both corners.
 
 boothenc
 --------
@@ -915,9 +918,12 @@ An arc whose delay depends on the side inputs (a PP output reached through the
 A path or through the encoder path, for example) is written twice: once for
 the slowest side state, which setup analysis uses, and once for the fastest,
 as a timing group of its own with the `when` that selects it. OpenSTA then
-takes the earliest arrival for hold. With only the slowest state, a user's
-register clocked 200 ps after the macro and needing 20 ps of hold would show
-+60 ps of slack (encoder path 280 ps at the fast corner) while the A path
+takes the earliest arrival for hold. This fails for ppdec_tg with A or AM tied
+to a constant (a[-1] in bit 0, for example). Its Liberty function carries XB
+only in the 2X term, so OpenSTA disables the XB to PP arcs and misses PP's
+earliest arrival through XB, which leads X. With only the slowest state, a
+user's register clocked 200 ps after the macro and needing 20 ps of hold would
+show +60 ps of slack (encoder path 280 ps at the fast corner) while the A path
 (180 ps) gives -40 ps.
 
 
@@ -978,6 +984,8 @@ its rail at the end of its window stops the run with the deck's path.
    * - input capacitance
      - the charge into the pin over its swing, at 96.6 ps and 1 fF, the mean
        over the pin's side states, with the least and greatest as the range
+       (the side states in which the pin moves an output, so a pass-gate
+       input's states with its gate shut are in neither)
    * - leakage
      - VDD times the supply current at DC, for every input state
    * - ngspice options
@@ -1498,8 +1506,9 @@ the four outputs. The Metal2 figure comes from Magic's extraction with the
 kit's rules of a 0.20 um line beside a second one on the 0.48 um data pitch,
 0.629 fF to substrate and 2.479 fF to the neighbour, and the bench counts
 the neighbour to ground. Each pin's own Metal2 is already inside its Liberty
-capacitance, so the lines count about 5.9 fF twice, which makes the load
-about 4.6 % heavier than the macro's. The coupling between a column's A and
+capacitance, so the lines count about 5.9 fF twice, and the load is heavier
+than the macro's in every encoder state, because at most four of a line's
+eight decoder pins conduct at once. The coupling between a column's A and
 AM lines, which carry neighbouring bits, is left out here and is design
 review DR-28.
 
