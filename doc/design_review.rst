@@ -610,7 +610,7 @@ in the fused-booth-slice architecture.
        XB arcs with A or AM tied; the assembled landed cells miss energy and
        bit spread.
      - Stated in the specification; open.
-     - pending rows (steps 10, 11, 13)
+     - pending rows DR-30, energy, bit_spread
    * - R4-1
      - high
      - The decoder is the same cell in every row, so its PP pin has the same
@@ -834,9 +834,7 @@ in the fused-booth-slice architecture.
        toggle into the A-line load of 113 fJ for eight A bits toggling half
        the time (452 fJ). It takes all eight A pins on a line at ppdec_tg's
        Liberty figure (15.09 fF each, 95 % of the line's load), while at
-       most four conduct at once. The estimate is already exceeded: the
-       landed cells assembled as the four rows miss the energy row at both
-       corners.
+       most four conduct at once. The estimate is already exceeded (R3-9).
      - Open. An energy budget from the Liberty figures is made before the
        macro (step 10), with ppdec_tg's A-pin capacitance and the fifth
        dff4_sc as its first items.
